@@ -1,0 +1,49 @@
+# lestra-sar build and test targets
+
+IVERILOG ?= iverilog
+VVP ?= vvp
+VERILATOR ?= verilator
+YOSYS ?= yosys
+
+IVERILOG_FLAGS = -g2012 -Wall -Wno-timescale
+
+LOGIC_RTL = rtl/sar_logic.sv
+
+.PHONY: all cosim test-engine logic-reset logic-lint logic-synth logic-check clean
+
+all: cosim build/logic/engine.vvp build/logic/reset.vvp
+
+# Logic
+
+build/logic/engine.vvp: tests/logic/engine_tb.sv $(LOGIC_RTL) | build/logic
+	$(IVERILOG) $(IVERILOG_FLAGS) -s engine_tb -o $@ $^
+
+build/logic/reset.vvp: tests/logic/reset_tb.sv $(LOGIC_RTL) | build/logic
+	$(IVERILOG) $(IVERILOG_FLAGS) -s reset_tb -o $@ $^
+
+test-engine: build/logic/engine.vvp
+	$(VVP) -n $<
+
+logic-reset: build/logic/reset.vvp
+	$(VVP) -n $<
+
+logic-lint:
+	$(VERILATOR) --lint-only -Wall $(LOGIC_RTL)
+
+logic-synth: | build/logic
+	$(YOSYS) -q -l build/logic/synth.log -p "read_slang $(LOGIC_RTL); synth -top sar_logic; tee -o build/logic/synth_stat.txt stat"
+
+logic-check: logic-lint logic-synth test-engine logic-reset
+
+# Logic inside ngspice through d_cosim
+
+cosim: build/cosim/sar_shim.vvp
+
+build/cosim/sar_shim.vvp: benches/cosim/sar_shim.sv $(LOGIC_RTL) | build/cosim
+	$(IVERILOG) $(IVERILOG_FLAGS) -s sar_shim -o $@ $^
+
+build/logic build/cosim:
+	mkdir -p $@
+
+clean:
+	rm -rf build/logic build/cosim
