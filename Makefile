@@ -9,7 +9,7 @@ IVERILOG_FLAGS = -g2012 -Wall -Wno-timescale
 
 LOGIC_RTL = rtl/sar_logic.sv
 
-.PHONY: all cosim test-engine logic-reset logic-lint logic-synth logic-check clean
+.PHONY: all cosim test-engine logic-reset logic-lint logic-synth logic-check test-scripts test check convert clean
 
 all: cosim build/logic/engine.vvp build/logic/reset.vvp
 
@@ -45,5 +45,23 @@ build/cosim/sar_shim.vvp: benches/cosim/sar_shim.sv $(LOGIC_RTL) | build/cosim
 build/logic build/cosim:
 	mkdir -p $@
 
+# Project tests and sign-off
+
+test-scripts:
+	python3 -m unittest discover -s tests/unit
+
+test: test-scripts logic-check
+
+check: test cosim
+	signoff run signoff/sar.toml
+
+# The 16-level conversion at tt, with its codes
+
+CONVERT_RUN = build/signoff/sar.sim.convert/spec/convert/tt
+
+convert: cosim
+	signoff sim signoff/sar.toml convert --corner tt
+	python3 scripts/code_error.py --levels tests/cases/levels16.txt $(CONVERT_RUN)/codes.txt
+
 clean:
-	rm -rf build/logic build/cosim
+	rm -rf build
