@@ -1,9 +1,10 @@
 # lestra-sar
 
-lestra-sar is a 10-bit, 1 MS/s fully differential SAR ADC hard macro for SKY130 mixed-signal microcontrollers. It
-holds 9 effective bits from 1.62 to 1.98 V and -40 to 125 C with no factory trim, because a foreground LMS engine
-learns the weight of every capacitor of its sub-radix-2 DAC at power-up. Eleven decisions give ten bits, and the
-eleventh is the redundant one that the calibration needs.
+lestra-sar is a 10-bit, 1 MS/s fully differential SAR ADC hard macro for SKY130 mixed-signal microcontrollers. Its
+target is 9 effective bits from 1.62 to 1.98 V and -40 to 125 C with no factory trim. A foreground LMS engine
+learns the weights of its sub-radix-2 capacitor DAC at power-up, and eleven decisions give ten bits, the eleventh
+being the redundant one that the calibration needs. The ENOB is shown by the real-number model, which is not built
+yet (see signoff/pending).
 
 The inputs are sampled on the bottom plates, and the bottom plates then switch around vcm, so the comparator's
 inputs stay at 0.9 V for the whole conversion. The comparator is a resistively loaded lvt preamplifier followed by
