@@ -3,7 +3,9 @@ Design review
 
 The architecture was reviewed before any circuit was drawn, by reviewers who had only the specification and the
 plan. Each finding below names the case that failed, how serious it was, what changed in the plan, and what now
-shows it fixed. Where the covering test belongs to a part that is not built yet, the table says which part.
+shows it fixed. Where the covering test belongs to a part that is not built yet, the table says which part. The
+figures in the failing cases are the reviewers' own, from hand calculation and behavioural scripts, not from this
+project's benches.
 
 .. list-table::
    :header-rows: 1

@@ -23,8 +23,11 @@ xp2 out mid vdda vdda sky130_fd_pr__pfet_01v8 w={wp2} l=0.15 ad={0.29*wp2} as={0
 * control buffers
 * trk fans out to twenty drivers across the array
 xbuf_trk trk trk_a vdda vssa sar_ctlbuf drive=8
+* tsw drives both top switches, about 50 fF of gate
 xbuf_tsw tsw tsw_a vdda vssa sar_ctlbuf drive=2
+* cmp_clk drives the StrongARM tail and its four reset devices, with a 1 ns edge
 xbuf_clk cmp_clk cmp_clk_a vdda vssa sar_ctlbuf drive=4
+* bias_en and each dac bit drive one or two minimum gates
 xbuf_en bias_en bias_en_a vdda vssa sar_ctlbuf drive=1
 xbuf_dacp0 dacp0 dacp0_a vdda vssa sar_ctlbuf drive=1
 xbuf_dacp1 dacp1 dacp1_a vdda vssa sar_ctlbuf drive=1
