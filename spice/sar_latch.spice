@@ -6,8 +6,8 @@
 xtail tail clk vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast start, decision well inside 5 ns at ss
 
 * input pair
-xinp left inp tail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ small, its offset and noise are divided by the preamplifier gain
-xinn right inn tail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ matched to xinp
+xinp left inp tail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ small, its offset and noise are divided by the preamplifier gain; two separate fingers, as drawn
+xinn right inn tail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ matched to xinp
 
 * cross-coupled pair
 xnlatl outl outr left vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small nodes regenerate fast
@@ -48,13 +48,5 @@ xresn2 resmid hold vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 * output buffer
 xbufp out holdb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the run to the logic and a cell input
 xbufn out holdb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet
-
-* estimated wire loads
-cwire_outl outl vssa 1f
-cwire_outr outr vssa 1f
-cwire_hold hold vssa 1f
-cwire_holdb holdb vssa 1f
-* out runs to the logic
-cwire_out out vssa 10f
 
 .ends sar_latch
