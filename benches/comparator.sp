@@ -1,12 +1,14 @@
 * Comparator decision time at 1 mV overdrive, driven from the capacitor array
 
 .include ../spice/sar_cdac.spice
+.include ../spice/sar_topsw.spice
 .include ../spice/sar_bias.spice
 .include ../spice/sar_comparator.spice
 
 * Each input is set in the low half of a cycle and decided at the next rising
 * edge of cmp_clk (0.5 ns + k 62.5 ns):
-*   cycle 4   tsw falls and the top plates float at vcm
+*   cycle 4   tsw falls and the top plates float at vcm, then the bottom plates
+*             move from the input common mode to vcm
 *   cycle 5   -0.5 V on the bottom plates, out goes low
 *   cycle 6   +1 mV at the comparator input, out rises (timed)
 *   cycle 7   +0.5 V on the bottom plates, out goes high
@@ -20,6 +22,11 @@
 
 .param drive_up=1.03m drive_down=1.03m
 .param big=0.25
+
+* Input common mode. The bottom plates sit at input_cm while the top plates are
+* held at vcm, so the comparator inputs end near 0.9 - 0.954 (input_cm - 0.9),
+* as in a conversion of an input off centre.
+.param input_cm=0.9
 
 * supplies and references
 vdda vdda 0 {vdd}
@@ -40,13 +47,13 @@ xclkbuf clkin 0 0 vdda vdda cmpclk sky130_fd_sc_hd__buf_2
 * top-plate switches, on for the reset phase as in the converter
 vtsw tswsrc 0 pwl(0 {vdd} 250n {vdd} 251n 0)
 rtsw tswsrc tsw 100
-xswp topp tsw vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xswn topn tsw vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtopp topp vcm tsw vdda 0 sar_topsw
+xtopn topn vcm tsw vdda 0 sar_topsw
 
 * bottom plates, each side's ten driven together through 200 Ohm
-vbp bpsrc 0 pwl(0 0.9 290n 0.9 291n {0.9-big} 352n {0.9-big} 353n {0.9+drive_up/2}
+vbp bpsrc 0 pwl(0 {input_cm} 270n {input_cm} 271n 0.9 290n 0.9 291n {0.9-big} 352n {0.9-big} 353n {0.9+drive_up/2}
 + 415n {0.9+drive_up/2} 416n {0.9+big} 477n {0.9+big} 478n {0.9-drive_down/2})
-vbn bnsrc 0 pwl(0 0.9 290n 0.9 291n {0.9+big} 352n {0.9+big} 353n {0.9-drive_up/2}
+vbn bnsrc 0 pwl(0 {input_cm} 270n {input_cm} 271n 0.9 290n 0.9 291n {0.9+big} 352n {0.9+big} 353n {0.9-drive_up/2}
 + 415n {0.9-drive_up/2} 416n {0.9-big} 477n {0.9-big} 478n {0.9+drive_down/2})
 rbp bpsrc bp 200
 rbn bnsrc bn 200
@@ -83,9 +90,13 @@ let overdrive_up_mv = up_final*1e3
 let overdrive_down_mv = -down_final*1e3
 
 * tail_headroom_v: preamplifier tail node above vssa (the tail's drain-source
-* voltage) with both inputs held at vcm by the top switches
-meas tran tail_node find v(xcmp.xpreamp.tail) at=240n
+* voltage) with the latch in reset, just before the rising decision
+* comparator_cm_v: comparator input common mode at the same instant
+meas tran tail_node find v(xcmp.xpreamp.tail) at=370n
+meas tran topp_cm find v(topp) at=370n
+meas tran topn_cm find v(topn) at=370n
 let tail_headroom_v = tail_node
+let comparator_cm_v = (topp_cm + topn_cm)/2
 
 * decision_ns: cmp_clk rising through half supply to out through half supply,
 * the slower of the rising and the falling decision
@@ -98,7 +109,7 @@ meas tran supply_avg avg i(vdda) from=312.5n to=537.5n
 let supply_ua = -supply_avg*1e6
 
 print overdrive_up_mv overdrive_down_mv
-print tail_headroom_v
+print tail_headroom_v comparator_cm_v
 print supply_ua
 print decision_ns
 .endc

@@ -49,7 +49,10 @@ xdacp topp bp bp bp bp bp bp bp bp bp bp 0 sar_cdac
 xdacn topn bn bn bn bn bn bn bn bn bn bn 0 sar_cdac
 
 * top plates float during a conversion
-* 1 TOhm to vcm gives them their operating point and nothing else.
+* 1 TOhm to vcm gives them their operating point and nothing else. The open top
+* switches are left out: at ff_hot their junction leakage outweighs the 1 TOhm
+* and moves the operating point off vcm. Their capacitance would lower the
+* attenuation by under 1 %, so the figure errs less than 1 % low.
 rtopp topp vcm 1e12 noisy=0
 rtopn topn vcm 1e12 noisy=0
 

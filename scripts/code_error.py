@@ -1,13 +1,21 @@
 #!/usr/bin/env python3
-"""Code error of a whole-circuit run: the codes that the logic wrote against the DC levels of the deck."""
+"""Code error of a whole-circuit run: the codes, pair sums and offset that the logic wrote, against what they should be."""
 
 import argparse
 import math
+import pathlib
 import re
 import sys
 
 FULL_SCALE = 2.4  # V differential, from references of 0.3 and 1.5 V
 LSB = FULL_SCALE / 1024
+RTL = pathlib.Path(__file__).resolve().parents[1] / "rtl/sar_logic.sv"
+STIMULUS_BIT = 5
+
+# A plate code bit of 1 puts vrefp on the p-side bottom plate and vrefn on the n side while the
+# top plates sample vcm. That is the charge of a positive input on that capacitor, so the
+# conversion returns +W_k for it and -W_k for a 0.
+ARRAY_SIGN = 1
 
 
 class BadInput(Exception):
@@ -17,6 +25,22 @@ class BadInput(Exception):
 def expected_code(vin):
     """round(512 + vin / LSB), clamped to the code range. Halves round up."""
     return min(1023, max(0, math.floor(512 + vin / LSB + 0.5)))
+
+
+def read_weights(text):
+    """The ten design weights in LSB from the localparams W0_DESIGN .. W9_DESIGN of the logic."""
+    found = dict(re.findall(r"localparam\s+logic\s+\[19:0\]\s+W(\d)_DESIGN\s*=\s*20'd(\d+)\s*;", text))
+    if sorted(found) != [str(k) for k in range(10)]:
+        raise BadInput("the logic does not define exactly W0_DESIGN to W9_DESIGN as 20'd constants")
+    return [int(found[str(k)]) / 1024 for k in range(10)]
+
+
+def design_sum(plate, weights):
+    """Sum of the design weights with the plate code's signs, bit 9 first in the string."""
+    if not re.fullmatch(r"[01]{10}", plate):
+        raise BadInput(f"plate code {plate!r} is not ten bits")
+    signs = [1 if bit == "1" else -1 for bit in reversed(plate)]
+    return ARRAY_SIGN * sum(sign * weight for sign, weight in zip(signs, weights))
 
 
 def read_levels(text):
@@ -41,27 +65,45 @@ def read_levels(text):
     return levels
 
 
+def finite(word, number, line):
+    try:
+        value = float(word)
+    except ValueError:
+        raise BadInput(f"codes line {number} has no number: {line!r}") from None
+    if not math.isfinite(value):
+        raise BadInput(f"codes line {number} has no finite value: {line!r}")
+    return value
+
+
 def read_codes(text):
-    """([(code, sample_ns)], stimulus or None) from the lines that the co-simulated logic wrote."""
-    codes, stimulus = [], None
+    """The lines that the co-simulated logic wrote, as a dict: codes [(code, sample_ns)], pairs
+    [(which, plate, sum)], zeros [sum of each offset conversion], stimulus, offset (value, conversions)."""
+    result = {"codes": [], "pairs": [], "zeros": [], "stimulus": None, "offset": None}
+    number_re = r"([-+0-9.eE]+|nan|inf|-inf)"
     for number, line in enumerate(text.splitlines(), start=1):
         line = line.strip()
         if not line:
             continue
-        if match := re.fullmatch(r"code (\d+) at ([-+0-9.eE]+)", line):
-            code, at = int(match[1]), float(match[2])
-            if code > 1023 or not math.isfinite(at):
+        if match := re.fullmatch(rf"code (\d+) at {number_re}", line):
+            code, at = int(match[1]), finite(match[2], number, line)
+            if code > 1023:
                 raise BadInput(f"codes line {number} is out of range: {line!r}")
-            codes.append((code, at))
-        elif match := re.fullmatch(r"stimulus ([-+0-9.eE]+)", line):
-            if stimulus is not None:
+            result["codes"].append((code, at))
+        elif match := re.fullmatch(rf"(d1|d2) plate ([01]{{10}}) sum {number_re}", line):
+            result["pairs"].append((match[1], match[2], finite(match[3], number, line)))
+        elif match := re.fullmatch(rf"zero sum {number_re}", line):
+            result["zeros"].append(finite(match[1], number, line))
+        elif match := re.fullmatch(rf"stimulus {number_re}", line):
+            if result["stimulus"] is not None:
                 raise BadInput(f"codes line {number} is a second stimulus")
-            stimulus = float(match[1])
-            if not math.isfinite(stimulus):
-                raise BadInput(f"codes line {number} has no finite stimulus")
+            result["stimulus"] = finite(match[1], number, line)
+        elif match := re.fullmatch(rf"offset {number_re} from (\d+)", line):
+            if result["offset"] is not None:
+                raise BadInput(f"codes line {number} is a second offset")
+            result["offset"] = (finite(match[1], number, line), int(match[2]))
         else:
             raise BadInput(f"codes line {number} is not understood: {line!r}")
-    return codes, stimulus
+    return result
 
 
 def match_codes(levels, codes):
@@ -84,28 +126,95 @@ def worst_error(rows):
     return abs(row[1] - row[2]), row
 
 
+def check_pairs(pairs, count):
+    """The conversions as count pairs of d1 then d2, whose plate codes differ only in the stimulus
+    capacitor, +1 in the first and -1 in the second."""
+    if len(pairs) != 2 * count:
+        raise BadInput(f"{len(pairs)} pair conversions were written, not {2 * count}")
+    for index in range(count):
+        first, second = pairs[2 * index], pairs[2 * index + 1]
+        if first[0] != "d1" or second[0] != "d2":
+            raise BadInput(f"pair {index + 1} is not a d1 line followed by a d2 line")
+        bit = 9 - STIMULUS_BIT
+        if first[1][bit] != "1" or second[1] != first[1][:bit] + "0" + first[1][bit + 1:]:
+            raise BadInput(f"pair {index + 1} has plate codes {first[1]} and {second[1]}, which differ elsewhere than capacitor 5")
+
+
+def check_offset(offset, zeros, count):
+    """The offset against the sums of the offset conversions. The logic's divider floors the
+    mean to 1/1024 LSB, and each printed value is rounded to 0.0001 LSB."""
+    value, conversions = offset
+    if conversions != count or len(zeros) != count:
+        raise BadInput(f"the offset was measured over {conversions} conversions with {len(zeros)} sums written, not {count}")
+    mean = sum(zeros) / count
+    if not mean - 1 / 1024 - 0.0002 <= value <= mean + 0.0002:
+        raise BadInput(f"the offset {value:+.4f} LSB is not the mean {mean:+.4f} LSB of its conversions")
+
+
+def pair_errors(pairs, weights):
+    """[(which, plate, sum, design, error)] of every pair conversion."""
+    rows = []
+    for which, plate, total in pairs:
+        design = design_sum(plate, weights)
+        rows.append((which, plate, total, design, total - design))
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--levels", required=True, help="file of 'start_ns end_ns vin_volts' lines")
+    parser.add_argument("--pairs", type=int, required=True, help="calibration pairs that the deck asked for")
+    parser.add_argument("--offsets", type=int, required=True, help="offset conversions that the deck asked for")
+    parser.add_argument("--rtl", default=str(RTL), help="the logic, for its design weights")
     parser.add_argument("codes", help="codes.txt written by the co-simulated logic")
     args = parser.parse_args(argv)
     try:
+        if args.pairs < 0 or args.offsets < 0:
+            raise BadInput("the counts must not be negative")
         with open(args.levels) as stream:
             levels = read_levels(stream.read())
+        with open(args.rtl) as stream:
+            weights = read_weights(stream.read())
         with open(args.codes) as stream:
-            codes, stimulus = read_codes(stream.read())
-        rows = match_codes(levels, codes)
+            written = read_codes(stream.read())
+        rows = match_codes(levels, written["codes"])
+        check_pairs(written["pairs"], args.pairs)
+        if args.pairs and written["stimulus"] is None:
+            raise BadInput("the stimulus line is missing")
+        if args.offsets:
+            if written["offset"] is None:
+                raise BadInput("the offset line is missing")
+            check_offset(written["offset"], written["zeros"], args.offsets)
+        elif written["offset"] is not None or written["zeros"]:
+            raise BadInput("an offset was written, but no offset conversion was asked for")
     except (OSError, BadInput) as error:
         print(f"code_error: {error}", file=sys.stderr)
         return 1
 
     for vin, code, expected in rows:
         print(f"level {vin:+.5f} V: code {code}, expected {expected}, error {code - expected:+d}")
-    error, (vin, _, _) = worst_error(rows)
+    level_error, (vin, _, _) = worst_error(rows)
     print(f"worst level {vin:+.5f} V")
-    print(f"code_error_lsb = {error}")
-    if stimulus is not None:
-        print(f"stimulus_lsb = {stimulus:.4f}")
+    print(f"level_error_lsb = {level_error}")
+    parts = [level_error]
+
+    if args.pairs:
+        checked = pair_errors(written["pairs"], weights)
+        for which, plate, total, design, error in checked:
+            print(f"{which} plate {plate}: sum {total:+.4f}, design {design:+.4f}, error {error:+.4f}")
+        pair_error = max(abs(row[4]) for row in checked)
+        print(f"pair_error_lsb = {pair_error:.4f}")
+        print(f"stimulus_lsb = {written['stimulus']:.4f}")
+        parts.append(pair_error)
+
+    if args.offsets:
+        for index, total in enumerate(written["zeros"], start=1):
+            print(f"offset conversion {index}: sum {total:+.4f}")
+        offset = written["offset"][0]
+        print(f"offset_lsb = {offset:.4f}")
+        parts.append(abs(offset))
+
+    print(f"code_error_lsb = {max(parts):.4f}")
     return 0
 
 

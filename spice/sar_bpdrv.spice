@@ -8,7 +8,7 @@
 .param w_in_n = {max(0.42, 2.0*units)}
 .param w_in_p = {max(0.42, 0.6*units)}
 .param w_cm_n = {max(0.42, 0.03*units)}
-.param w_cm_p = {max(0.42, 0.12*units)}
+.param w_cm_p = {max(0.42, 0.17*units)}
 .param w_rp = {max(0.42, 0.025*units)}
 .param w_rn = {max(0.42, 0.01*units)}
 .param w_in_drive = {max(0.42, 0.012*units)}
@@ -39,8 +39,10 @@ xin_p bot in_pgate vin vdda sky130_fd_pr__pfet_01v8_lvt w={w_in_p} l=0.35 nf={nf
 + ad={a_in_p} as={a_in_p} pd={p_in_p} ps={p_in_p}
 
 * vcm transmission gate
-* lvt PMOS, 0.12 um a unit: about 600 ohm a side at 0.9 V, ss_cold
-xcm_p bot vcm_pgate vcm vdda sky130_fd_pr__pfet_01v8_lvt w={w_cm_p} l=0.35 nf={nf_cm_p}
+* lvt PMOS, 0.17 um a unit at l=0.5: about 600 ohm a side at 0.9 V, ss_cold. At l=0.35 it
+* leaked 1.4 uA a side from a plate tracking 1.5 V with its gate at 1.62 V (ff, 125 C), which
+* is 0.65 LSB of track error through the 1 kOhm source; l=0.5 leaks about 8 times less.
+xcm_p bot vcm_pgate vcm vdda sky130_fd_pr__pfet_01v8_lvt w={w_cm_p} l=0.5 nf={nf_cm_p}
 + ad={a_cm_p} as={a_cm_p} pd={p_cm_p} ps={p_cm_p}
 * lvt NMOS, 0.03 um a unit: helps at the typical and fast corners
 xcm_n bot vcm_ngate vcm vssa sky130_fd_pr__nfet_01v8_lvt w={w_cm_n} l=0.15

@@ -54,8 +54,35 @@ module sar_shim (
     .bias_en
   );
 
-  // One calibration pair and no offset conversions, written in the first two cycles after
-  // reset. The deck raises en at least 1 us after rst_n, so both writes land before it.
+  // codes.txt, one line an event:
+  //   code C at T        a conversion's code and its sampling instant in ns
+  //   d1 plate P sum S   first conversion of a pair, its plate code (dacp) and its sum in LSB
+  //   d2 plate P sum S   second conversion of the pair
+  //   zero sum S         an offset conversion's sum in LSB
+  //   stimulus S         D1 - D2 of the last pair, from the register port
+  //   offset S from N    the offset that the logic measured over N conversions, in LSB
+  integer codes_file;
+
+  initial
+    codes_file = $fopen("codes.txt", "w");
+
+  // Calibration counts from the deck's sim_args. A deck that leaves one out gets a line that
+  // code_error.py rejects and no register write, so its run fails.
+  integer pairs;
+  integer offsets;
+  logic   counts_given;
+
+  initial begin
+    counts_given = $value$plusargs("calibration_pairs=%d", pairs) &&
+                   $value$plusargs("offset_conversions=%d", offsets);
+    if (!counts_given) begin
+      $fdisplay(codes_file, "error: sim_args lack +calibration_pairs= or +offset_conversions=");
+      $fflush(codes_file);
+    end
+  end
+
+  // Both counts are written in the first two cycles after reset. The deck raises en at least
+  // 1 us after rst_n, so both writes land before it.
   logic [1:0] setup_step;
 
   always_ff @(negedge clk or negedge rst_n)
@@ -63,18 +90,18 @@ module sar_shim (
       setup_step <= '0;
       reg_we <= 1'b0;
       reg_addr <= 4'd12;
-      reg_wdata <= 20'd1;
+      reg_wdata <= '0;
     end else begin
       case (setup_step)
         2'd0: begin
-          reg_we <= 1'b1;
+          reg_we <= counts_given;
           reg_addr <= 4'd12;
-          reg_wdata <= 20'd1;
+          reg_wdata <= 20'(pairs);
         end
         2'd1: begin
-          reg_we <= 1'b1;
+          reg_we <= counts_given;
           reg_addr <= 4'd13;
-          reg_wdata <= 20'd0;
+          reg_wdata <= 20'(offsets);
         end
         default: begin
           reg_we <= 1'b0;
@@ -85,17 +112,17 @@ module sar_shim (
         setup_step <= setup_step + 2'd1;
     end
 
-  // codes.txt: each code with its sampling instant in ns, then the pair's D1 - D2 in LSB
-  integer codes_file;
-  real    sample_time;
+  // Sampling instant and plate code
+  real        sample_time;
+  logic [9:0] plate_code;
 
-  initial begin
-    codes_file = $fopen("codes.txt", "w");
+  initial
     sample_time = 0.0;
-  end
 
-  always @(negedge tsw)
+  always @(negedge tsw) begin
     sample_time = $realtime;
+    plate_code = dacp;
+  end
 
   always @(posedge clk)
     if (valid) begin
@@ -103,12 +130,49 @@ module sar_shim (
       $fflush(codes_file);
     end
 
+  // Pair and offset sums from the accumulator, which holds 10 fraction bits. It holds D1 in
+  // the first cycle of PAIR2, D1 - delta from cycle 5 of PAIR2, and D1 - delta - D2 in the first
+  // cycle of the frame after it. An offset conversion adds its sum to what the accumulator
+  // holds in its cycle 5, and the total is there in the first cycle of the next frame.
+  logic signed [41:0] second_start;
+  logic               second_ending = 1'b0;
+  logic signed [41:0] zero_start;
+  logic               zero_ending = 1'b0;
+  integer             offset_samples = 0;
+
+  always @(negedge clk) begin
+    if (logic_core.frame == logic_core.PAIR2 && logic_core.cycle == 4'd0) begin
+      $fdisplay(codes_file, "d1 plate %b sum %0.4f", plate_code, $signed(logic_core.acc) / 1024.0);
+      $fflush(codes_file);
+    end
+    if (logic_core.frame == logic_core.PAIR2 && logic_core.cycle == 4'd5)
+      second_start = $signed(logic_core.acc);
+    if (second_ending) begin
+      $fdisplay(codes_file, "d2 plate %b sum %0.4f", plate_code,
+                (second_start - $signed(logic_core.acc)) / 1024.0);
+      $fflush(codes_file);
+    end
+    second_ending = logic_core.frame == logic_core.PAIR2 && logic_core.cycle == 4'd15;
+
+    if (logic_core.frame == logic_core.OFFSETS && logic_core.cycle == 4'd5)
+      zero_start = $signed(logic_core.acc);
+    if (zero_ending) begin
+      $fdisplay(codes_file, "zero sum %0.4f", ($signed(logic_core.acc) - zero_start) / 1024.0);
+      $fflush(codes_file);
+    end
+    zero_ending = logic_core.frame == logic_core.OFFSETS && logic_core.cycle == 4'd15;
+    if (logic_core.frame == logic_core.OFFSETS && logic_core.cycle == 4'd4)
+      offset_samples = offset_samples + 1;
+  end
+
   // cal_busy starts unknown, so its fall is taken from the clock, not from an edge event
   logic was_busy = 1'b0;
 
   always @(posedge clk) begin
     if (was_busy === 1'b1 && cal_busy === 1'b0) begin
       $fdisplay(codes_file, "stimulus %0.4f", $signed(reg_rdata) / 1024.0);
+      if (offset_samples != 0)
+        $fdisplay(codes_file, "offset %0.4f from %0d", $signed(logic_core.offset) / 1024.0, offset_samples);
       $fflush(codes_file);
     end
     was_busy <= cal_busy;

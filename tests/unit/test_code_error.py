@@ -19,15 +19,47 @@ LEVELS = """\
 """
 
 
-def run(levels, codes):
-    """(exit code, stdout) of the script on these two texts."""
+# Plate code 1010100011 is +W9 -W8 +W7 -W6 +W5 -W4 -W3 -W2 +W1 +W0, 152,930 / 1024 LSB by hand from the
+# design weights; its second conversion clears capacitor 5, which takes 2 W5 = 36,828 / 1024 off.
+FIRST_PLATE = "1010100011"
+SECOND_PLATE = "1010000011"
+FIRST_SUM = 152930 / 1024
+SECOND_SUM = (152930 - 36828) / 1024
+
+
+def run(levels, codes, pairs=0, offsets=0, rtl=None):
+    """(exit code, stdout) of the script on these texts."""
     with tempfile.TemporaryDirectory() as folder:
         folder = pathlib.Path(folder)
         (folder / "levels.txt").write_text(levels)
         (folder / "codes.txt").write_text(codes)
-        done = subprocess.run([sys.executable, str(ROOT / "scripts/code_error.py"), "--levels", str(folder / "levels.txt"),
-                               str(folder / "codes.txt")], capture_output=True, text=True)
+        command = [sys.executable, str(ROOT / "scripts/code_error.py"), "--levels", str(folder / "levels.txt"),
+                   "--pairs", str(pairs), "--offsets", str(offsets)]
+        if rtl is not None:
+            (folder / "logic.sv").write_text(rtl)
+            command += ["--rtl", str(folder / "logic.sv")]
+        done = subprocess.run(command + [str(folder / "codes.txt")], capture_output=True, text=True)
         return done.returncode, done.stdout
+
+
+def pair(first=FIRST_SUM, second=SECOND_SUM, plates=(FIRST_PLATE, SECOND_PLATE)):
+    """codes.txt lines of one pair's two conversions."""
+    return f"d1 plate {plates[0]} sum {first:.4f}\nd2 plate {plates[1]} sum {second:.4f}\n"
+
+
+def calibration(first=FIRST_SUM, second=SECOND_SUM, offset=None, plates=(FIRST_PLATE, SECOND_PLATE)):
+    """codes.txt lines of one pair, its stimulus and, if given, an offset over two conversions
+    whose sums lie 0.25 LSB either side of it."""
+    lines = pair(first, second, plates)
+    if offset is not None:
+        lines += f"zero sum {offset - 0.25:.4f}\nzero sum {offset + 0.25:.4f}\n"
+    lines += f"stimulus {first - second:.4f}\n"
+    if offset is not None:
+        lines += f"offset {offset:.4f} from 2\n"
+    return lines
+
+
+LEVEL_CODES = "code 256 at 250\ncode 512 at 1250\ncode 768 at 2250\n"
 
 
 def figure(stdout, name):
@@ -49,13 +81,47 @@ class ExpectedCode(unittest.TestCase):
         self.assertEqual(code_error.expected_code(-1.2), 0)
 
 
+class DesignSum(unittest.TestCase):
+    def setUp(self):
+        self.weights = code_error.read_weights((ROOT / "rtl/sar_logic.sv").read_text())
+
+    def test_weights_of_the_logic(self):
+        self.assertEqual(len(self.weights), 10)
+        self.assertAlmostEqual(self.weights[5], 18414 / 1024)
+        self.assertAlmostEqual(sum(self.weights), 512)
+
+    def test_known_plate_codes(self):
+        self.assertAlmostEqual(code_error.design_sum(FIRST_PLATE, self.weights), FIRST_SUM, places=9)
+        self.assertAlmostEqual(code_error.design_sum(SECOND_PLATE, self.weights), SECOND_SUM, places=9)
+
+    def test_sign_of_the_array(self):
+        # every bottom plate on vrefp on the p side is a full-scale positive input
+        self.assertAlmostEqual(code_error.design_sum("1111111111", self.weights), 512)
+        self.assertAlmostEqual(code_error.design_sum("0000000000", self.weights), -512)
+        self.assertAlmostEqual(code_error.design_sum("1000000000", self.weights), (248593 - 275695) / 1024)
+
+    def test_garbled_plate_code_fails(self):
+        for plate in ("101010001", "10101000112", "1010x00011"):
+            with self.assertRaises(code_error.BadInput):
+                code_error.design_sum(plate, self.weights)
+
+    def test_garbled_weights_fail(self):
+        text = (ROOT / "rtl/sar_logic.sv").read_text()
+        with self.assertRaises(code_error.BadInput):
+            code_error.read_weights(text.replace("W3_DESIGN = 20'd4604", "W3_DESIGN = 20'hx"))
+        with self.assertRaises(code_error.BadInput):
+            code_error.read_weights("")
+
+
 class WholeScript(unittest.TestCase):
     def test_known_error(self):
-        codes = "code 259 at 250\nstimulus 35.9\ncode 512 at 1250\ncode 767 at 2250\n"
-        status, stdout = run(LEVELS, codes)
+        codes = "code 259 at 250\ncode 512 at 1250\ncode 767 at 2250\n" + calibration()
+        status, stdout = run(LEVELS, codes, pairs=1)
         self.assertEqual(status, 0)
+        self.assertEqual(figure(stdout, "level_error_lsb"), 3)
+        self.assertEqual(figure(stdout, "pair_error_lsb"), 0)
         self.assertEqual(figure(stdout, "code_error_lsb"), 3)
-        self.assertAlmostEqual(figure(stdout, "stimulus_lsb"), 35.9)
+        self.assertAlmostEqual(figure(stdout, "stimulus_lsb"), 2 * 18414 / 1024, places=3)
 
     def test_swapped_sign_is_caught(self):
         codes = "code 768 at 250\ncode 512 at 1250\ncode 256 at 2250\n"
@@ -83,9 +149,100 @@ class WholeScript(unittest.TestCase):
         self.assertNotEqual(run("0 1000 nonsense\n", "code 256 at 250\n")[0], 0)
         self.assertNotEqual(run("", "code 256 at 250\n")[0], 0)
 
+    def test_pair_error_known_answer(self):
+        status, stdout = run(LEVELS, LEVEL_CODES + calibration(FIRST_SUM + 0.75, SECOND_SUM - 1.25), pairs=1)
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figure(stdout, "pair_error_lsb"), 1.25, places=3)
+        self.assertAlmostEqual(figure(stdout, "code_error_lsb"), 1.25, places=3)
+
+    def test_swapped_plate_sign_is_caught(self):
+        # sums of the opposite sign, as from an array or a plate decode wired the other way round
+        status, stdout = run(LEVELS, LEVEL_CODES + calibration(-FIRST_SUM, -SECOND_SUM), pairs=1)
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figure(stdout, "pair_error_lsb"), 2 * FIRST_SUM, places=3)
+
+    def test_complemented_plate_codes_fail(self):
+        # dacn written in place of dacp: capacitor 5 reads -1 in the first conversion
+        flip = str.maketrans("01", "10")
+        plates = (FIRST_PLATE.translate(flip), SECOND_PLATE.translate(flip))
+        self.assertNotEqual(run(LEVELS, LEVEL_CODES + calibration(plates=plates), pairs=1)[0], 0)
+
+    def test_plates_on_vcm_are_caught(self):
+        # references blocked while the plate code is sampled: both sums near zero
+        status, stdout = run(LEVELS, LEVEL_CODES + calibration(0.2, -0.3), pairs=1)
+        self.assertEqual(status, 0)
+        self.assertGreater(figure(stdout, "code_error_lsb"), 100)
+
+    def test_offset_against_zero(self):
+        status, stdout = run(LEVELS, LEVEL_CODES + calibration(offset=-1.5), pairs=1, offsets=2)
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figure(stdout, "offset_lsb"), -1.5)
+        self.assertAlmostEqual(figure(stdout, "code_error_lsb"), 1.5)
+
+    def test_offset_must_be_the_mean_of_its_conversions(self):
+        # a divider that floors to 1/1024 LSB passes, and an offset register left at its reset value fails
+        floored = LEVEL_CODES + calibration(offset=0.5).replace("offset 0.5000", "offset 0.4991")
+        self.assertEqual(run(LEVELS, floored, pairs=1, offsets=2)[0], 0)
+        for value in ("0.0000", "0.5100", "-0.5000"):
+            stuck = LEVEL_CODES + calibration(offset=0.5).replace("offset 0.5000", f"offset {value}")
+            self.assertNotEqual(run(LEVELS, stuck, pairs=1, offsets=2)[0], 0, value)
+        extra = LEVEL_CODES + calibration(offset=0.5).replace("stimulus", "zero sum 0.5000\nstimulus")
+        self.assertNotEqual(run(LEVELS, extra, pairs=1, offsets=2)[0], 0)
+
+    def test_worst_part_in_every_order(self):
+        level_worst = "code 259 at 250\ncode 512 at 1250\ncode 768 at 2250\n"
+        cases = [
+            (level_worst + calibration(FIRST_SUM + 1, SECOND_SUM, offset=0.5), 3),
+            (LEVEL_CODES + calibration(FIRST_SUM - 2.5, SECOND_SUM, offset=0.5), 2.5),
+            (LEVEL_CODES + calibration(FIRST_SUM, SECOND_SUM + 2.5, offset=0.5), 2.5),
+            (LEVEL_CODES + calibration(FIRST_SUM + 0.5, SECOND_SUM, offset=-2.75), 2.75),
+        ]
+        for codes, worst in cases:
+            self.assertAlmostEqual(figure(run(LEVELS, codes, pairs=1, offsets=2)[1], "code_error_lsb"), worst, places=3)
+
+    def test_worst_pair_in_both_orders(self):
+        first = pair(FIRST_SUM + 1.5, SECOND_SUM) + calibration(FIRST_SUM, SECOND_SUM - 0.5)
+        second = pair(FIRST_SUM + 0.5, SECOND_SUM) + calibration(FIRST_SUM, SECOND_SUM - 1.5)
+        self.assertAlmostEqual(figure(run(LEVELS, LEVEL_CODES + first, pairs=2)[1], "pair_error_lsb"), 1.5, places=3)
+        self.assertAlmostEqual(figure(run(LEVELS, LEVEL_CODES + second, pairs=2)[1], "pair_error_lsb"), 1.5, places=3)
+
+    def test_missing_calibration_lines_fail(self):
+        full = LEVEL_CODES + calibration(offset=0.25)
+        self.assertEqual(run(LEVELS, full, pairs=1, offsets=2)[0], 0)
+        for dropped in ("d1 ", "d2 ", "zero sum", "stimulus", "offset"):
+            codes = "".join(line + "\n" for line in full.splitlines() if not line.startswith(dropped))
+            self.assertNotEqual(run(LEVELS, codes, pairs=1, offsets=2)[0], 0, dropped)
+
+    def test_counts_that_differ_from_the_deck_fail(self):
+        codes = LEVEL_CODES + calibration(offset=0.25)
+        self.assertNotEqual(run(LEVELS, codes, pairs=2, offsets=2)[0], 0)
+        self.assertNotEqual(run(LEVELS, codes, pairs=1, offsets=4)[0], 0)
+        self.assertNotEqual(run(LEVELS, codes, pairs=1, offsets=0)[0], 0)
+        self.assertNotEqual(run(LEVELS, LEVEL_CODES, pairs=1)[0], 0)
+
+    def test_garbled_calibration_lines_fail(self):
+        garbled = [
+            calibration().replace("sum", "total", 1),
+            calibration().replace(FIRST_PLATE, "101010001x", 1),
+            calibration().replace(f"{FIRST_SUM:.4f}", "nan", 1),
+            calibration().replace(f"{FIRST_SUM:.4f}", "1.2.3", 1),
+            calibration(offset=0.25).replace("from 2", "from two"),
+            calibration(offset=0.25).replace("zero sum", "zero", 1),
+            calibration().replace("d1 ", "d2 ", 1),
+            calibration(plates=(FIRST_PLATE, "1010100010")),
+            calibration(plates=(SECOND_PLATE, SECOND_PLATE)),
+            calibration() + "error: sim_args lack +calibration_pairs= or +offset_conversions=\n",
+        ]
+        for codes in garbled:
+            offsets = 2 if "offset" in codes else 0
+            self.assertNotEqual(run(LEVELS, LEVEL_CODES + codes, pairs=1, offsets=offsets)[0], 0, codes)
+
+    def test_garbled_logic_fails(self):
+        self.assertNotEqual(run(LEVELS, LEVEL_CODES + calibration(), pairs=1, rtl="module sar_logic; endmodule\n")[0], 0)
+
     def test_missing_file_fails(self):
         done = subprocess.run([sys.executable, str(ROOT / "scripts/code_error.py"), "--levels", "/nonexistent/levels.txt",
-                               "/nonexistent/codes.txt"], capture_output=True, text=True)
+                               "--pairs", "1", "--offsets", "0", "/nonexistent/codes.txt"], capture_output=True, text=True)
         self.assertNotEqual(done.returncode, 0)
         self.assertNotIn("code_error_lsb", done.stdout)
 
