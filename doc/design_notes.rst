@@ -1,9 +1,9 @@
 Design notes
 ============
 
-Each failure met while the first circuit was built, with its cause and what we changed. Figures are from the
-schematics, and each names the bench that made it. A scratch run is one made outside the project's benches, whose
-deck is not kept.
+Each failure met while the circuit was built, with its cause and what we changed. Figures name the bench that made
+them and whether the comparator was its schematic or its extracted layout. A scratch run is one made outside the
+project's benches, whose deck is not kept.
 
 Comparator and bias
 -------------------
@@ -91,3 +91,88 @@ convert over its time budget
    bottom-plate drivers hold 1,040 of the 1,337 transistors, 46 of each driver's 52 in the break-before-make
    decode, which gates every switch on the actual gates of the others. A decode ordered by gate delay would be
    about half the size. It has not been tried, so the budget is still missed.
+
+convert_short near its time budget
+   Two calibration pairs and two offset conversions add four busy frames, and the extracted comparator adds
+   nodes, so convert_short went from 5.3 to 6.2 minutes to 9.8 to 10.3 minutes a corner (ngspice's elapsed time on
+   one thread, three runs at once).
+
+lvt PMOS leakage at 125 C and 1.62 V
+   Two crossings of the ranges missed a row at ff, 125 C and 1.62 V (doc/crossings.rst). Both times an off lvt
+   PMOS of 0.35 um, its gate at 1.62 V, leaked from a node near 1.5 V into vcm. In the driver's vcm gate it cost
+   0.65 LSB of track settling, and in the top switch it cost 5 LSB at full scale in convert_short. Both PMOS
+   are now 0.5 um long and wider by the same ratio, and both cases are rows of signoff/sar.toml (ff_hot at a
+   1.62 V supply). The same w/l is weaker at ss_cold. The settling deck did not move, but the track time
+   constant there rose from 7.2 to 8.4 ns, by the same amount at 0.3, 0.9 and 1.5 V.
+
+A series source slowed the whole-circuit run tenfold
+   The first way to move both inputs to another common mode was a 0 V source in series with each level source.
+   A 2 us scratch cut of convert_short then ran past 900 s against 49 s without it. The level sources are now
+   written about the parameter input_cm, with no extra source.
+
+Drawn comparator
+----------------
+
+Metal1 gate pads under minimum area
+   The device generators put a metal1 pad on every gate contact, and Magic's full rules flag the unused ones
+   (met1.6). The script turns the generator's gate contacts off (viagate 0) and draws its own, with flat via1
+   pads so that they keep their spacing to the ends of the strips (met1.2).
+
+Smaller rule misses while wiring
+   A gate bar stopped 0.135 um short of a via2 pad (met2.2), the local interconnect notched at each gate tap's
+   corner (li.1), and two top-cell wires met only through a generator strip, which Magic flags. The bars now
+   run across the straps, the vertical li run passes the jog, and every strip wire covers its whole strip.
+
+Input-pair dummies not dropped by LVS
+   With their gates on vssa and drain and source on outn, the dummies were real devices to netgen. Each dummy's
+   gate is now tied to its own strips, so LVS drops it as a shorted device.
+
+The extracted comparator missed a rising 1 mV decision
+   At tt and ss_cold the first extraction decided the rising case one cycle late. The clock track ran beside outl
+   only and coupled its edge into one StrongARM output. The track now runs between outl and outr.
+
+Extraction slows the decision by 1.8 times
+   The preamplifier outputs carry about 18 fF each and the StrongARM outputs about 5 fF, against the 5 fF and
+   1 fF that the schematic estimated. The decision at 1 mV is 1.08 ns at ss_cold on the extracted cell (comparator
+   bench), still far inside 10 ns, so nothing was resized.
+
+Bias, offset and settling benches
+---------------------------------
+
+Start-up from a metastable latch
+   From a DC start the set-reset latch sat at its metastable point and drew over 100 uA until a time step tipped
+   it, which at ff_hot happened after en and read as a 2.49 us start-up. In the startup bench the comparator
+   supplies of the running copy and the enable case now rise from zero in 100 ns.
+
+Tail current wander at the default reltol
+   In the startup bench at ff_hot the comparator current drifted by about 2 % with every node steady, and jumped
+   where the time step changed. The bench sets reltol = 1e-4, and the running copy is then steady to 0.01 %.
+
+A bias with its kick held off still starts, slowly
+   With xkick's gate on vssa, the off-current of xdeg is mirrored into nbias, and the loop amplifies it. In
+   scratch runs of 3 ms the supply-ramp case at tt started after about 1.4 ms. Within the startup bench's 106 us
+   no case starts at any corner, so the planted fault is caught, and the bias needs its kick.
+
+Comparisons in ngspice's let
+   In a let, > redirects the output to a file, so the first offset search wrote a file and bisected the wrong
+   way. The decks use gt and lt. An assignment to const.x also fails unless x already exists there, and ngspice
+   has no sum(), so the decks create their vectors first and use mean() times the count.
+
+Settling deck too slow
+   The first settling run took 10 minutes with reltol = 1e-5 and 0.1 ns steps. With the default reltol, KLU and a
+   2 ns maximum step it takes a minute, and every u_k moves by less than 0.03 LSB.
+
+Steps read at the top plates are 1 % off the weights
+   A capacitor's step seen at the top plates differs from its charge-ratio weight by about 1 %, likely the
+   preamplifier's Miller capacitance, which is largest at balance. The settling deck divides each residue by its
+   own step and takes the weights and margins from the design units.
+
+No margin after capacitor 1
+   The margin q_0 = W_0 - W_0 is zero, so the ratio u_1 / (q_0 / 2) has no meaning. The settling row holds
+   capacitors 2 to 9, and the deck prints u_1 on its own.
+
+Open top switches in the noise bench
+   With the converter's top switches added to the noise bench, their junction leakage at ff_hot outweighed the
+   1 TOhm that sets the floating top plates, and the preamplifier lost its operating point (gain 0.13, 7.6 LSB).
+   The switches stay out of that bench. At tt they lowered the attenuation from 0.945 to 0.938, so the noise
+   figure errs under 1 % low.

@@ -48,7 +48,8 @@ project's benches.
      - serious
      - The drawn comparator gets its own configuration of kind analog, with the three corners and the decision
        time row, and the layout fault is declared there against LVS.
-     - To come with the comparator's layout. It is listed as open in signoff/pending.
+     - signoff/comparator.toml, whose DRC, LVS and extracted decision time judge the drawn cell, and its
+       planted fault input_finger_swapped, which LVS catches.
    * - 5
      - Convergence over 65,536 pairs with the kit's mismatch and 0.3 LSB of comparator noise. With mu at 2^-8,
        W_9 wandered by up to 0.28 LSB and the row would pass about 4 % of the time.
@@ -76,3 +77,96 @@ project's benches.
      - The design target for converge_pairs is 8,192 or fewer, and the model's ENOB uses the weights at pair
        16,384.
      - The model rows, which come with the model.
+
+Later reviews
+-------------
+
+A second reading of the plan and the specification, and a review of the first circuit, found the cases below. A
+third reading checked the plan for the drawn comparator and the model against the sign-off command's own
+behaviour and the decks. Each case was checked against the circuit as built, by reading its decks and by short
+runs where a run could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - The LMS engine never updates a weight. With the kit's 0.22 % unit mismatch the reset weights are already
+       within about 0.04 LSB of the array's, so the ENOB row passes and converge_pairs reads 0. On silicon, 2 %
+       of extra wiring on capacitor 9 moves its weight by 2.5 LSB, and only learning repairs that.
+     - serious
+     - The model's calibration starts from weights written several LSB away from the array's own, and its bench
+       fails unless every learned weight ends within 0.25 LSB of the array's weight scaled to a sum of 512.
+     - Waits for the model (its row in signoff/pending carries the rule). The engine's own Icarus test already
+       learns weights written 3 LSB off.
+   * - 10
+     - A single-ended input inside the old per-pin range (vinp 1.5 V, vinn 0.9 V) leaves the comparator near
+       0.6 V during the small decisions. At ss_cold the preamplifier tail then sits at 24 mV with 30 % less
+       current.
+     - serious as a gap in the port table
+     - The port table states the input common mode, 0.9 V +/- 0.1 V, which keeps the comparator between about
+       0.8 and 1.0 V.
+     - Rows decision_common_mode and offset_common_mode (comparator and offset benches at input_cm of 0.8 and
+       1.0 V, every corner). convert_short at one end of the common mode among the crossings.
+   * - 11
+     - No transistor run enters the calibration state with a row on it. A decode that blocked the references
+       while tsw is high would leave D1 - D2 near zero, and every row would still pass.
+     - serious
+     - convert_short runs two calibration pairs and two offset conversions at every corner, and holds each pair
+       conversion to the design sum of its plate code and the offset to zero.
+     - conversion_corners (convert_short)
+   * - 12
+     - The start-up row took its 5 % band from the same run's final value, so a bias that never starts read
+       about 0 us and passed.
+     - serious
+     - The target is the running tail current of a separate copy of the bias at the same corner, and a case
+       that never reaches it prints a figure that fails.
+     - bias_startup, and the planted fault startup_kick_off
+   * - 13
+     - The ENOB budget of 9.8 bits was taken with zero offset and the design weights, where the calibrated sum
+       falls on the rounding grid. With fractional weights and an offset, the code's second rounding adds a
+       second half LSB of error.
+     - serious for the budget
+     - The budget is about 9.4 bits from quantization alone and 9.25 with 0.2 LSB of comparator noise. The model
+       takes the ENOB of the product's own 10-bit code with the offset that it measures.
+     - Waits for the model's ENOB row.
+   * - 14
+     - CI time with the model's rows. A capacitor-8 fault aimed at the 30-point ENOB row would run for about two
+       hours on one core, past its time-out.
+     - serious
+     - The capacitor-8 fault targets the model's ENOB at tt on the nominal array, one run. Each model point is
+       kept near a minute.
+     - Waits for the model and the fault.
+   * - 15
+     - Reference switches of capacitor 8 three times too weak (15 ns at ss_cold) leave 21 LSB unsettled at the
+       next decision against a margin q_7 of 6.5 LSB, yet no row fails, because the DC levels miss the bands of
+       wrong codes.
+     - serious
+     - A settling deck measures u_k, the part of each capacitor's step still unsettled at the next decision, and
+       a row holds u_k within half of the next margin at every corner.
+     - dac_settling (settling bench). The model will add u_k to the next residue.
+   * - 16
+     - A calibrated bench written as a command that reuses the whole-circuit body. $ROOT is not replaced, the
+       co-simulated .vvp is not linked, and an early .include of the schematic comparator wins over the extracted
+       one.
+     - serious
+     - The command writes its own deck with the header and netlist first, links the .vvp by a relative path and
+       prints a figure from a net that only the extracted comparator has.
+     - Waits for the calibrated bench.
+   * - 17
+     - Crossings run with --at change only supply and temperature, so the passive crossings can't be reached and
+       vddd keeps the corner's value.
+     - moderate
+     - The crossings are corners of a scratch configuration outside signoff/, run one bench at a time.
+     - crossings/crossings.toml and doc/crossings.rst
+   * - 18
+     - The startup bench instantiated sar_preamp and sar_latch directly, so it would go on simulating their
+       schematics after the comparator is drawn.
+     - moderate
+     - The bench instantiates sar_comparator with its clock low.
+     - bias_startup on the extracted comparator
