@@ -7,7 +7,7 @@ YOSYS ?= yosys
 
 IVERILOG_FLAGS = -g2012 -Wall -Wno-timescale
 
-LOGIC_RTL = rtl/sar_logic.sv
+LOGIC_RTL = rtl/sar_clock_gate.sv rtl/sar_logic.sv
 
 .PHONY: all cosim test-engine logic-reset logic-bench logic-lint logic-synth logic-check test-scripts test check convert clean
 .PHONY: layout plot model plots

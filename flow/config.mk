@@ -4,8 +4,11 @@ export DESIGN_NAME = sar_logic
 export DESIGN_NICKNAME = sar_logic
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(SAR_ROOT)/rtl/sar_logic.sv
+export VERILOG_FILES = $(SAR_ROOT)/rtl/sar_clock_gate.sv $(SAR_ROOT)/rtl/sar_logic.sv
 export SYNTH_HDL_FRONTEND = slang
+
+# Clock gates as the kit's integrated cell, through the platform's own wrapper
+export VERILOG_DEFINES = -D SAR_KIT_CLOCK_GATE -D OPENROAD_CLKGATE
 export SDC_FILE = $(SAR_ROOT)/flow/sar_logic.sdc
 
 # ORFS unsets SDC_FILE before CTS, so the hook reads the SDC under a name of its own

@@ -5,12 +5,13 @@ module sar_adc_model (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        en,
+  input  logic        start,
   input  logic        cal_req,
   input  logic        reg_we,
-  input  logic [3:0]  reg_addr,
+  input  logic [4:0]  reg_addr,
   input  logic [19:0] reg_wdata,
   output logic [19:0] reg_rdata,
-  output logic [9:0]  data,
+  output logic [11:0] data,
   output logic        valid,
   output logic        cal_busy,
   output logic        cal_fail,
@@ -30,7 +31,7 @@ module sar_adc_model (
   logic       cmp;
 
   sar_logic logic_core (
-    .clk, .rst_n, .en, .cal_req, .cmp, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+    .clk, .rst_n, .en, .start, .cal_req, .cmp, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
     .data, .valid, .cal_busy, .cal_fail, .trk, .tsw, .dacp, .dacn, .cmp_clk, .bias_en
   );
 

@@ -6,19 +6,20 @@ module engine_tb;
 
   localparam real PERIOD = 62.5;
   localparam int PAIRS = 16384;
-  localparam int OFFSET_FRAMES = 100;
+  localparam int OFFSET_FRAMES = 128;
   localparam real TOLERANCE = 0.25;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
   logic        en = 1'b0;
+  logic        start = 1'b0;
   logic        cal_req = 1'b0;
   logic        cmp = 1'b0;
   logic        reg_we = 1'b0;
-  logic [3:0]  reg_addr = '0;
+  logic [4:0]  reg_addr = '0;
   logic [19:0] reg_wdata = '0;
   logic [19:0] reg_rdata;
-  logic [9:0]  data;
+  logic [11:0] data;
   logic        valid;
   logic        cal_busy;
   logic        cal_fail;
@@ -139,7 +140,7 @@ module engine_tb;
   // Register port
   task automatic write_register(input int address, input int value);
     @(negedge clk);
-    reg_addr = 4'(address);
+    reg_addr = 5'(address);
     reg_wdata = 20'(value);
     reg_we = 1'b1;
     @(negedge clk);
@@ -147,15 +148,15 @@ module engine_tb;
   endtask
 
   task automatic read_register(input int address, output longint value);
-    reg_addr = 4'(address);
+    reg_addr = 5'(address);
     #1;
     value = longint'(reg_rdata);
   endtask
 
   // Register copy for the expected codes
   longint weight_register [10];
-  int reset_value [16] = '{1013, 1535, 3069, 4604, 9207, 18414, 36829, 69054, 131970, 248593,
-                           36829, 0, 16384, 256, 0, 0};
+  int reset_value [18] = '{1013, 1535, 3069, 4604, 9207, 18414, 36829, 69054, 131970, 248593,
+                           36829, 0, 16384, 256, 0, 0, 0, 0};
   longint offset_register;
 
   task automatic read_weights();
@@ -222,7 +223,7 @@ module engine_tb;
       fail($sformatf("input +700 LSB gave decisions %b and code %0d", conversion_decisions, code));
   endtask
 
-  task automatic start(input int pairs, input int offsets);
+  task automatic enable_with(input int pairs, input int offsets);
     @(negedge clk);
     en = 1'b0;
     repeat (3) @(negedge clk);
@@ -283,7 +284,7 @@ module engine_tb;
 
     // Reset values
     begin
-      for (int address = 0; address < 16; address++) begin
+      for (int address = 0; address < 18; address++) begin
         read_register(address, value);
         if (value != reset_value[address])
           fail($sformatf("register %0d reads %0d after reset, not %0d", address, value,
@@ -292,7 +293,7 @@ module engine_tb;
     end
 
     // Design weights, no calibration
-    start(0, 0);
+    enable_with(0, 0);
     read_weights();
     convert(300.0, code);
     if (conversion_decisions != 11'b11001111000 || code != 812)
@@ -371,13 +372,13 @@ module engine_tb;
     convert_levels();
 
     // Start-up with a calibration: the first conversion's trk rises at 32 + 16 (2P + O + 3)
-    start(4, 3);
+    enable_with(4, 4);
     @(negedge cal_busy);
     @(posedge trk);
     #1;
-    if (first_trk_edge != 32 + 16 * (2 * 4 + 3 + 3))
-      fail($sformatf("after 4 pairs and 3 offset frames the first trk rose at edge %0d, not %0d",
-                     first_trk_edge, 32 + 16 * 14));
+    if (first_trk_edge != 32 + 16 * (2 * 4 + 4 + 3))
+      fail($sformatf("after 4 pairs and 4 offset frames the first trk rose at edge %0d, not %0d",
+                     first_trk_edge, 32 + 16 * 15));
 
     // A comparator that never decides, so no weight moves. W_9 is written 5 LSB high first,
     // and the calibration must put it back to 512 LSB less the other nine.
@@ -395,7 +396,7 @@ module engine_tb;
     read_register(14, value);
     status = 20'(value);
     read_register(11, value);
-    if (!cal_fail || !status[10] || value != 20'h80000)
+    if (!cal_fail || !status[10] || value != 20'hF8000)
       fail($sformatf("dead comparator: cal_fail %b, status %b, offset %h", cal_fail, status, value));
 
     // Weights written just outside their range, W_4 high and W_3 low
