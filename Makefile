@@ -9,7 +9,7 @@ IVERILOG_FLAGS = -g2012 -Wall -Wno-timescale
 
 LOGIC_RTL = rtl/sar_clock_gate.sv rtl/sar_logic.sv
 
-.PHONY: all cosim test-engine logic-reset logic-bench logic-lint logic-synth logic-check test-scripts test check convert clean
+.PHONY: all cosim test-engine logic-reset logic-bench logic-lint logic-synth logic-check triggered-schedule test-scripts test check convert clean
 .PHONY: layout plot model plots
 
 # Real-number model, in Verilator for the long records
@@ -51,7 +51,8 @@ build/logic/logic_bench.vvp: $(LOGIC_BENCH_SOURCES) | build/logic
 # The bench exits 0 whatever its count of failures, which the logic_bench row judges. The
 # target fails only when the run crashed or printed no count.
 logic-bench: build/logic/logic_bench.vvp tests/cases/logic_blocks.txt
-	$(VVP) -n $< $(LOGIC_BENCH_ARGS) > build/logic/logic_bench.log; status=$$?; \
+	started=$$(date +%s); $(VVP) -n $< $(LOGIC_BENCH_ARGS) > build/logic/logic_bench.log; status=$$?; \
+		echo "logic bench: $$(( $$(date +%s) - started )) s of wall time"; \
 		cat build/logic/logic_bench.log; \
 		test $$status -eq 0 && grep -q '^failures = [0-9][0-9]*$$' build/logic/logic_bench.log
 
@@ -64,12 +65,29 @@ logic-synth: | build/logic
 logic-check: logic-lint logic-synth test-engine logic-reset logic-bench
 	grep -q '^failures = 0$$' build/logic/logic_bench.log
 
+# The triggered run's frames in Icarus, with the model's core in place of the transistors and the
+# deck's own sim_args
+
+TRIGGERED_RUN = build/logic/triggered
+TRIGGERED_POST = --levels tests/cases/triggered_levels.txt --starts 4 --pairs 1 --registers 9
+
+build/logic/triggered.vvp: tests/logic/triggered_tb.sv benches/cosim/sar_shim.sv model/sar_core_model.sv $(LOGIC_RTL) | build/logic
+	$(IVERILOG) $(IVERILOG_FLAGS) -DPROJECT_ROOT='"$(CURDIR)"' -s triggered_tb -o $@ $^
+
+triggered-schedule: build/logic/triggered.vvp
+	mkdir -p $(TRIGGERED_RUN)
+	cd $(TRIGGERED_RUN) && $(VVP) -n $(CURDIR)/$< $$(grep -o '"+[^"]*"' $(CURDIR)/benches/triggered.inc | tr -d '"') \
+		+events=$(CURDIR)/tests/cases/triggered_events.txt +blocks=$(CURDIR)/tests/cases/logic_blocks.txt \
+		+temp=27 +seed=1 > frames.log
+	cat $(TRIGGERED_RUN)/frames.log
+	python3 scripts/triggered_error.py $(TRIGGERED_POST) $(TRIGGERED_RUN)/codes.txt
+
 # Logic inside ngspice through d_cosim
 
 cosim: build/cosim/sar_shim.vvp
 
 build/cosim/sar_shim.vvp: benches/cosim/sar_shim.sv $(LOGIC_RTL) | build/cosim
-	$(IVERILOG) $(IVERILOG_FLAGS) -s sar_shim -o $@ $^
+	$(IVERILOG) $(IVERILOG_FLAGS) -DPROJECT_ROOT='"$(CURDIR)"' -s sar_shim -o $@ $^
 
 build/logic build/cosim build/model:
 	mkdir -p $@
@@ -133,9 +151,9 @@ check: test cosim layout model
 
 CONVERT_RUN = build/signoff/sar.sim.convert/spec/convert/tt
 
-convert: cosim
+convert: cosim layout
 	signoff sim signoff/sar.toml convert --corner tt
-	python3 scripts/code_error.py --levels tests/cases/levels16.txt --pairs 1 --offsets 0 $(CONVERT_RUN)/codes.txt
+	python3 scripts/code_error.py --levels tests/cases/levels16.txt --pairs 0 --offsets 0 $(CONVERT_RUN)/codes.txt
 
 # The logic through the stock OpenROAD flow, with its slack, violations and power
 

@@ -1,4 +1,4 @@
-* Whole circuit with the logic co-simulated, shared by the convert and convert_short benches
+* Whole circuit with the logic co-simulated, shared by the whole-circuit benches
 
 .include ../spice/sar_core.spice
 
@@ -24,10 +24,10 @@ vrst rst_n 0 pwl(0 0 200n 0 201n {vddd})
 ven en 0 pwl(0 0 980n 0 981n {vddd})
 
 * logic, co-simulated in Icarus. Each deck defines logic_model, whose sim_args carry the
-* calibration counts that the shim writes before en.
-abridge_in [clk rst_n en cmp_logic] [d_clk d_rst_n d_en d_cmp] bridge_in
+* calibration counts that the shim writes before en, and drives start (vstart).
+abridge_in [clk rst_n en start cmp_logic] [d_clk d_rst_n d_en d_start d_cmp] bridge_in
 .model bridge_in adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=10p fall_delay=10p)
-alogic [d_clk d_rst_n d_en d_cmp] [d_trk d_tsw d_dacp9 d_dacp8 d_dacp7 d_dacp6 d_dacp5 d_dacp4 d_dacp3 d_dacp2 d_dacp1 d_dacp0 d_dacn9 d_dacn8 d_dacn7 d_dacn6 d_dacn5 d_dacn4 d_dacn3 d_dacn2 d_dacn1 d_dacn0 d_cmp_clk d_bias_en] logic_model
+alogic [d_clk d_rst_n d_en d_start d_cmp] [d_trk d_tsw d_dacp9 d_dacp8 d_dacp7 d_dacp6 d_dacp5 d_dacp4 d_dacp3 d_dacp2 d_dacp1 d_dacp0 d_dacn9 d_dacn8 d_dacn7 d_dacn6 d_dacn5 d_dacn4 d_dacn3 d_dacn2 d_dacn1 d_dacn0 d_cmp_clk d_bias_en] logic_model
 abridge_out [d_trk d_tsw d_dacp9 d_dacp8 d_dacp7 d_dacp6 d_dacp5 d_dacp4 d_dacp3 d_dacp2 d_dacp1 d_dacp0 d_dacn9 d_dacn8 d_dacn7 d_dacn6 d_dacn5 d_dacn4 d_dacn3 d_dacn2 d_dacn1 d_dacn0 d_cmp_clk d_bias_en] [l_trk l_tsw l_dacp9 l_dacp8 l_dacp7 l_dacp6 l_dacp5 l_dacp4 l_dacp3 l_dacp2 l_dacp1 l_dacp0 l_dacn9 l_dacn8 l_dacn7 l_dacn6 l_dacn5 l_dacn4 l_dacn3 l_dacn2 l_dacn1 l_dacn0 l_cmp_clk l_bias_en] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n)
 

@@ -12,6 +12,8 @@ lestra-sar converting 4 DC levels after two calibration pairs and two offset con
 .include levels4.inc
 .model logic_model d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/cosim/sar_shim.vvp" "+calibration_pairs=2" "+offset_conversions=2"]
+* start held low, since the logic converts back to back
+vstart start 0 0
 .include convert_body.inc
 
 .end

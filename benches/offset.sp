@@ -5,24 +5,11 @@
 .include ../spice/sar_bias.spice
 .include ../spice/sar_comparator.spice
 
-* Each trial is one transient, decided at the rising edge of cmp_clk at 188 ns:
-*   62.5 ns  tsw falls and the top plates float at vcm
-*   72 ns    the bottom plates move from the input common mode to vcm
-*   100 ns   -0.5 V on the bottom plates, decided low at 125.5 ns
-*   160 ns   the trial drive on the bottom plates, decided at 188 ns
-* Every trial starts from the same low decision, so the latch's memory of its last
-* decision is the same in each. Between trials, alterparam and reset keep the
-* sample's mismatch.
-*
-* offset_mv   the comparator input v(inp) - v(inn) at which the decision flips,
-*             the mean of the two trials that bracket the flip, each read 1 ns
-*             before its clock edge. The comparator decides high above it. In the
-*             core inp is top_n, so there it calls for top_n above top_p.
-* offset_lsb  the same in LSB at the comparator input, 2.34375 mV times the top
-*             plate's attenuation, which the .ac run measures from the bottom
-*             plates to the top plates as the noise bench does
-* The search fails, printing no offset, unless the trials at -32 mV and +32 mV of
-* bottom-plate drive (about 30 mV at the comparator) decide low and high.
+* Every trial starts from the same low decision, so the latch's memory of its last decision is
+* the same in each, and alterparam and reset keep the sample's mismatch between trials.
+* offset_mv is v(inp) - v(inn) at the flip, the mean of the two bracketing trials. In the core inp
+* is top_n. offset_lsb is the same in LSB at the comparator input, with the attenuation from .ac.
+* The search prints no offset unless -32 mV and +32 mV of plate drive decide low and high.
 
 * A decision lasts tens of ps and rests on a few mV across 2 V nodes. With
 * the default reltol the time step alone flipped decisions at ss and 1.98 V.

@@ -35,10 +35,10 @@ Sampling switches and drivers
 Track time constant spread of 0.6 to 0.8 ns
    In the track bench, with 0.1 um of lvt NMOS and 0.5 um of PMOS a unit, tau moved by 0.60 ns at tt and 0.77 ns at ss_cold across
    0.3, 0.9 and 1.5 V. The PMOS channel charge, supplied through the 1 kOhm source, adds about 0.5 ns wherever the
-   PMOS conducts, and the plan had counted only the switch resistance. The NMOS is now 2 um a unit and the PMOS
+   PMOS conducts, and our first sizing had counted only the switch resistance. The NMOS is now 2 um a unit and the PMOS
    0.6 um a unit, which holds the spread to 0.43, 0.49 and 0.39 ns at tt, ss_cold and ff_hot. Larger devices help
    ss_cold and hurt tt, so the sizes are a compromise, and the input-switch gate charge is about 4 uA at 1 MS/s
-   (scratch runs) against the plan's 2 uA.
+   (scratch runs) against the 2 uA we had budgeted.
 
 No model for pfet_01v8_lvt below 0.35 um
    The kit has no bin there, so every lvt PMOS is 0.35 um long.
@@ -49,8 +49,8 @@ vrefp and vrefn overlapped
 
 The input-PMOS fault is not caught at ff_hot
    With the input PMOS gate on trk, the lvt NMOS alone still carries the bottom plates to 1.5 V within 250 ns at
-   1.98 V and 125 C (0.0007 LSB in the track bench on a patched copy), so track_settling fails at tt (48 LSB) and ss_cold (180 LSB) only. The design
-   review expected a stall at every corner. Nothing was changed, since catching it at ff_hot would mean a weaker
+   1.98 V and 125 C (0.0007 LSB in the track bench on a patched copy), so track_settling fails at tt (48 LSB) and ss_cold (180 LSB) only. We had
+   expected a stall at every corner. Nothing was changed, since catching it at ff_hot would mean a weaker
    switch. With 1.62 V at ff_hot the NMOS has 0.12 V of gate drive at 1.5 V and the plate stalls (7.75 LSB), so
    the fault is aimed at that one-corner row, which keeps its rerun to one track run.
 
@@ -73,7 +73,7 @@ No over-range
 
 3,557 cells on the first synthesis
    Constant multipliers in the range checks, 42-bit saturation and indexed register writes were rewritten, which
-   brought the logic to 3,201 sky130hd cells (Yosys, mapped to the tt library). That is still above the plan's 2,000.
+   brought the logic to 3,201 sky130hd cells (Yosys, mapped to the tt library). That was still above the 2,000 we had budgeted.
 
 A spurious stimulus line from the bench shim
    cal_busy going from unknown to 0 at start-up looked like a falling edge. The shim now samples it on the clock.
@@ -88,7 +88,7 @@ Whole circuit
    but moved two codes by 1 LSB, so it is not used.
 
 convert over its time budget
-   The convert bench takes 14.8 minutes at tt against the plan's 10 minutes for a whole-circuit run. The twenty
+   The convert bench took 14.8 minutes at tt against the 10 minutes we had budgeted for a whole-circuit run. The twenty
    bottom-plate drivers hold 1,040 of the 1,337 transistors, 46 of each driver's 52 in the break-before-make
    decode, which gates every switch on the actual gates of the others. A decode ordered by gate delay would be
    about half the size. It has not been tried, so the budget is still missed.
@@ -248,3 +248,71 @@ A flow of 37 minutes
    takes 12 minutes alone and 14.4 in CI. Routing from metal 2 up was slower, and reusing the global router's pin
    access broke the router's rerun after antenna repair (DRT-0218).
 
+
+Background calibration and the low-power logic
+----------------------------------------------
+
+A parallel LMS step was too large
+   The first background engine moved every learned weight and delta at once, one cycle after a pair's second
+   frame, with an adder on each register. The flow's synthesis gave 4,777 cells. The step now lands as before, in
+   the next frame, each weight in the cycle in which that frame reads it, through one step adder. A frame dropped
+   for a start leaves a pointer to the cycle where it stopped, and the conversion after it finishes the step. The
+   same synthesis then gave 4,091 cells. One write bus for the learned registers, W_0 to W_2 as the constants that
+   they are, and registers only as wide as their values brought it to 3,036 with the speed script.
+
+The background froze in its first frame
+   It held each weight to its 25 % band from the start, and a start 3 LSB off is outside the band of W_3 and W_4
+   (a scratch Verilator run of the model). Weights may be written or restored far off, so the background now holds
+   weights and delta to their band only once its schedule reaches the held step, as the foreground checks at its
+   end. The offset is held to 16 LSB at every offset step.
+
+Gated registers missed their reset
+   A testbench or co-simulation whose rst_n starts low gives no falling edge, and a gated clock does not run while
+   its enable is low, so the gated registers never reset. The gate now takes the kit's scan-enable clock gate
+   (sdlclkp) with its test input on the reset, so every gated register sees clock edges while rst_n is low.
+
+Background frames chosen one frame late
+   The next frame was chosen at the edge that counted the last one, from the state before that count. With
+   background frames back to back this doubled BG_LEAD and BG_PAIR1, and a second frame reused a first frame that
+   had already been paired (the logic bench). The choice is now made from the state that the ending frame leaves.
+   Stealing in continuous mode never runs two background frames in a row, so it was not affected.
+
+The stimulus after a restart was not the seed's
+   A background frame under way at a restart runs out unused, but its clock gate kept the stimulus generator
+   stepping, and en did not reseed it (an Icarus run of the shim). The generator now stops in a voided frame, and
+   en, a restart and a foreground run all reseed it, so the first pair after a restart always has the same code.
+
+Unknowns in the routed netlist's simulation
+   The accumulator and the engine's sign registers had no reset, and in the routed netlist the mapping had merged
+   logic so that their unknown start leaked into the sum and the result: the activity run's data read x (flow/run.sh,
+   Icarus on the routed netlist). Every datapath register is now reset.
+
+The clock tree took half the logic's power
+   The stock tree used clkbuf_16 and three buffers under every clock gate, and added dummy loads: 208 of 429 uW at tt
+   (flow bench). The flow now builds the tree on clk alone from clkbuf_2 and clkbuf_4, and each gate drives its
+   registers directly.
+
+Buffers on every slow net
+   With the logic spread at 30 % utilisation, repair inserted 208 buffers in global placement to fix slew and
+   capacitance on long wires, and they took 58 of 268 uW. The core is now 50 % utilised.
+
+Icarus has no unpacked array parameters
+   The weights' widths were a localparam array, which Icarus rejects. They are a function now.
+
+Model and triggered run
+-----------------------
+
+The model's kT/C was 3 % low
+   It took the array's capacitance without the top plate's attenuation. The offset deck now prints the
+   attenuation, and the model applies kT/C of the capacitance that the sampled charge sees (0.0226 against 0.0219
+   LSB at tt).
+
+The 10-bit code's gain error
+   In the model's sine record, the 10-bit code less the unrounded sum grows linearly with the sum, about +/-0.4 LSB
+   at +/-400 LSB, a slope of 0.097 % from the second rounding alone. The fine code keeps two more bits and removes
+   most of it.
+
+A project path through sim_args
+   ngspice lowers the case of a sim_args entry and evaluates NAME=VALUE as an expression, so the triggered run's
+   register file could not be passed by path. The shim is built with the project's root and takes a path
+   relative to it after a colon.

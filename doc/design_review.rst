@@ -174,3 +174,98 @@ runs where a run could show it.
      - moderate
      - The bench instantiates sar_comparator with its clock low.
      - bias_startup on the extracted comparator
+
+Background calibration, the fine code and the drawn blocks
+----------------------------------------------------------
+
+A fourth reading took the plan for the background calibration, the triggered mode, the fine code, the logic's power
+and the drawn array and macro, and worked cases through it with the project as built. It reran the model with one
+line of the logic changed and a short SAR script. A review of the second release (the drawn comparator, the model
+and the calibrated run) added rows 24 to 27. Rows 23 to 25 belong to the drawn array and macro, which are not
+built yet, and stand in signoff/pending until they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - Background learning at a fixed step of 2^-8 LSB from weights 3 LSB off needs about 17,000 pairs, 14 % inside
+       the 20,000 limit at b = 0, and b = 1 fails.
+     - serious
+     - The background runs the foreground's step schedule counted in completed background pairs (2^-6 LSB to
+       pair 4,095, 2^-8 LSB to 8,191), then holds 2^-(8+b) LSB. en, cal_req and weight writes restart it.
+     - The model row background_convergence at every corner and draw. The logic bench learns from 3 LSB off in
+       triggered mode.
+   * - 20
+     - Triggered at 500 kS/s (a start every 32 cycles), the next start is seen at the edge that begins the free
+       frame's last cycle, so dropping a free frame at once would drop every one, and no pair would complete.
+     - serious
+     - A free frame whose last cycle has begun finishes and counts, and the conversion starts at its end, still 5
+       cycles after the edge that saw the start. Only a frame with more to go is dropped.
+     - The logic bench: a start in every cycle of a background frame, and starts every 16, 32 and 48 cycles with
+       register 17 advancing at 32 and 48. The planted fault dropped_frame_kept.
+   * - 21
+     - The zero-input sum sits on a lattice about 1 LSB apart that 0.1 LSB of comparator noise does not smooth, so
+       the offset register sits a quarter LSB from the comparator's own offset even in foreground. A correct
+       follower could fail a row against the comparator's offset, and a frozen one pass.
+     - serious
+     - The model starts the offset 2 LSB off and compares the register with its own mean of 256 zero-input
+       conversions at the new temperature, within 0.1 LSB. A planted fault skips the offset update.
+     - The model rows background_offset (three draws a corner) and background_offset_nominal, and the planted
+       fault background_offset_skipped.
+   * - 22
+     - CI cannot reach 30 minutes with the additions: convert alone took 26.9 minutes, the runs added up to about
+       199 core-minutes, and the plan added more runs.
+     - serious
+     - convert runs its 16 levels with both counts at zero, the longest runs come first in the configuration, the
+       second-temperature offset runs on three draws a corner, and the flow runs on four threads.
+     - The CI time, recorded in doc/design_notes.rst and, while over 30 minutes, in signoff/pending.
+   * - 23
+     - A bottom net's run under the met4 top plate couples about 0.11 fF a um to it, and 1 fF moves a weight by
+       0.16 LSB. A c1 or c2 unit 35 um from the array's edge would gain +0.63 LSB against a 0.43 LSB margin.
+     - serious
+     - c0 to c3 at the bottom-net edge, no bottom run under the top plate unshielded, each bottom net's coupling
+       printed, weight_margin on the extracted array.
+     - Not built yet: the drawn array.
+   * - 24
+     - The comparator's supplies are narrow with single vias and one small pin each, about 107 Ohm from the vssa
+       pin to the latch tail in an RC extraction. Sign-off extracts capacitance only.
+     - moderate
+     - Wide straps with via arrays, the returns joined at the pin, pins on two sides, one scratch RC run recorded.
+     - Not built yet: the comparator's layout repairs go with the drawn array.
+   * - 25
+     - The comparator's wiring is not mirrored (the inp strap 9.9 um, inn 7.3 um), so the inputs differ by 14.5 %
+       in capacitance. The extracted offset with no mismatch is 0.05 to 0.08 LSB, so the cost today is small.
+     - minor
+     - Mirror the straps and tracks, and tie the dummies off the preamplifier outputs, when the cell is next
+       drawn.
+     - Not built yet: the comparator's layout repairs go with the drawn array.
+   * - 26
+     - The 10-bit code's second rounding gives it a gain error of about +0.1 % that no row sees, since ENOB fits gain
+       out and the model and the transistors share the logic.
+     - moderate
+     - The fine code, round(4 (512 + D - offset)) after its own half step of 512.125 LSB. The model bench prints
+       the gain and offset error of both formats from its DC levels.
+     - The model row enob_fine, and the model bench's printed gain and offset errors. The datasheet's static table
+       of both formats goes with the assembled macro.
+   * - 27
+     - cal_fail is printed by the model bench but held by no row. The model's kT/C took the array alone rather than
+       the capacitance with the top plate's attenuation (0.0219 against 0.0226 LSB). u_k is taken against the
+       design weights' steps, and the offset and noise decks draw their mismatch in another order than the core
+       deck.
+     - minor
+     - A row on cal_fail after the power-up calibration. The model takes kT/C with the attenuation that the block
+       runs measure, and its comments say which figure comes from which draw.
+     - The model row calibration_flag at every corner and draw.
+
+The smaller cases of the fourth reading were each fixed in the plan and the logic: the fine code rounds after its
+own half step, a failed range check freezes the background until cal_req or a register write (since with both
+counts at zero no foreground run comes), each background restart makes W_9 512 LSB less the others again, so
+restored weights that do not sum to 512 are mended, a stolen frame in continuous mode leaves one sample out of the 1
+us grid, which the datasheet states, and the triggered transistor run repeats one background code after conversions
+of opposite full-scale inputs and compares the decisions.

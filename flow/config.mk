@@ -14,8 +14,15 @@ export SDC_FILE = $(SAR_ROOT)/flow/sar_logic.sdc
 # ORFS unsets SDC_FILE before CTS, so the hook reads the SDC under a name of its own
 export SAR_SDC = $(SAR_ROOT)/flow/sar_logic.sdc
 
-# Area mapping uses 69 cell masters where the speed script used 117, and pin access analyses each one
-export ABC_AREA = 1
+# The speed script maps to about 500 fewer cells than the area script (3,036 against 3,538 in
+# synthesis), at 3 % more area
+export ABC_AREA = 0
+
+# Clock tree of small buffers and no dummy loads, built on clk alone. Each clock gate drives its
+# own register directly. At 16 MHz the skew budget is wide, and the stock tree (clkbuf_16, three
+# buffers under every gate) took half the logic's power.
+export CTS_ARGS = -clk_nets clk -repair_clock_nets -dont_use_dummy_load \
+  -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4}
 
 # Floorplan and placement
 # One site of padding keeps cells from abutting. Pin access then chooses each cell's pattern alone
@@ -24,6 +31,9 @@ export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.45
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Port buffers that drive like the cells they replace, not the delay cell that buffer_ports picks
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
 # Routing
 export FASTROUTE_TCL = $(SAR_ROOT)/flow/fastroute.tcl

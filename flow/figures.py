@@ -91,7 +91,8 @@ def figures(run):
         "setup_slack_ns": f"{setup:.3f}",
         "hold_slack_ns": f"{hold:.3f}",
         "drc_violations": str(route_violations(read(run / "logs" / STAGE / "5_2_route.json"))),
-        "power_uw": f"{power_uw(read(reports / '6_power_typical.rpt')):.1f}",
+        "power_uw": f"{power_uw(read(reports / '6_power_continuous.rpt')):.1f}",
+        "power_triggered_uw": f"{power_uw(read(reports / '6_power_triggered.rpt')):.1f}",
         "cells": str(logic_cells(read(run / "results" / STAGE / "6_final.v"))),
     }
 

@@ -26,27 +26,38 @@ fail() {
   exit 1
 }
 
-# Flow on two threads, since pin access and detailed routing take about 15 minutes on one
+# Flow on four threads, since pin access and detailed routing take most of its time
 start=$(date +%s)
-make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" NUM_CORES=2 finish \
+make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" NUM_CORES=4 finish \
   > "$out/flow.log" 2>&1 || fail "the flow failed" "$out/flow.log"
 flow_seconds=$(( $(date +%s) - start ))
 
-# Activity of back-to-back conversions on the routed netlist
+# Activity on the routed netlist: back-to-back conversions, and triggered at 500 kS/s with the
+# background on
 mkdir -p "$out/activity"
 iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s activity_tb -o "$out/activity/activity.vvp" \
   "$cells/verilog/primitives.v" "$cells/verilog/sky130_fd_sc_hd.v" "$RESULTS_DIR/6_final.v" \
   "$root/tests/logic/activity_tb.sv" > "$out/activity/build.log" 2>&1 \
   || fail "the activity testbench did not build" "$out/activity/build.log"
-vvp -n "$out/activity/activity.vvp" +vcd="$out/activity/activity.vcd" > "$out/activity/run.log" 2>&1 \
-  || fail "the activity run failed" "$out/activity/run.log"
-grep -qx "conversions = 32" "$out/activity/run.log" \
-  || fail "the activity run did not convert" "$out/activity/run.log"
 
-# Power at the typical corner
-TYPICAL_LIB=$cells/lib/sky130_fd_sc_hd__tt_025C_1v80.lib ACTIVITY_VCD=$out/activity/activity.vcd \
-  openroad -no_init -threads 1 -exit "$root/flow/power.tcl" > "$out/power.log" 2>&1 \
-  || fail "the power report failed" "$out/power.log"
+activity() {
+  vvp -n "$out/activity/activity.vvp" +vcd="$out/activity/$1.vcd" +workload="$1" > "$out/activity/$1.log" 2>&1 \
+    || fail "the $1 activity run failed" "$out/activity/$1.log"
+  grep -qx "conversions = $2" "$out/activity/$1.log" \
+    || fail "the $1 activity run did not make $2 conversions" "$out/activity/$1.log"
+}
+activity continuous 64
+activity triggered 32
+grep -qx "background_pairs = [1-9][0-9]*" "$out/activity/triggered.log" \
+  || fail "the triggered activity run completed no background pair" "$out/activity/triggered.log"
+
+# Power at the typical corner for each workload
+for workload in continuous triggered; do
+  TYPICAL_LIB=$cells/lib/sky130_fd_sc_hd__tt_025C_1v80.lib ACTIVITY_VCD=$out/activity/$workload.vcd \
+    POWER_REPORT=$REPORTS_DIR/6_power_$workload.rpt \
+    openroad -no_init -threads 1 -exit "$root/flow/power.tcl" > "$out/power_$workload.log" 2>&1 \
+    || fail "the $workload power report failed" "$out/power_$workload.log"
+done
 
 python3 "$root/flow/figures.py" "$out"
 echo "flow_minutes = $(( (flow_seconds + 30) / 60 ))"

@@ -7,7 +7,7 @@ create_clock -name clk -period 62.5 [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
-# cmp_clk is clk gated by a register, so its path from clk is combinational
+# cmp_clk is clk through a clock gate, so its path from clk is combinational
 create_generated_clock -name cmp_clk -source [get_ports clk] -combinational [get_ports cmp_clk]
 
 set_timing_derate -early 0.95
@@ -26,7 +26,7 @@ set outside [at_mean_arrival clk]
 # Bus
 # The bus launches at the rising edge and takes reg_rdata and the results at the next one. Each side
 # gets a third of the period, which leaves the middle third to the register read mux.
-set bus_inputs [get_ports {rst_n en cal_req reg_we reg_addr[*] reg_wdata[*]}]
+set bus_inputs [get_ports {rst_n en start cal_req reg_we reg_addr[*] reg_wdata[*]}]
 set bus_outputs [get_ports {reg_rdata[*] data[*] valid cal_busy cal_fail}]
 set_input_delay {*}$outside -max 20 $bus_inputs
 set_input_delay {*}$outside -min 0 $bus_inputs

@@ -1,8 +1,10 @@
 `timescale 1ns / 1ps
 
 // Model bench: the converter learns its weights from a start written several LSB off the
-// array's own, converts a -0.5 dBFS sine, then learns again for 65,536 pairs while its
-// weights are recorded. scripts/model_bench.py turns the files it writes into figures.
+// array's own, converts a -0.5 dBFS sine and a set of DC levels in both result formats, learns
+// again for 65,536 pairs while its weights are recorded, and then starts once more with the
+// background calibration learning between triggered conversions. model/model_bench.py turns the
+// files it writes into figures.
 module model_bench;
 
   localparam real PERIOD = 62.5;
@@ -10,7 +12,28 @@ module model_bench;
   localparam int  RECORD = 4096;
   localparam int  SINE_CYCLES = 1847;          // prime, near 0.45 fs
   localparam int  CONVERGENCE_PAIRS = 65536;
+  localparam int  DC_LEVELS = 512;
+  localparam real DC_SPAN = 0.95;              // of full scale, each way
+
+  // Frame numbers of sar_logic
   localparam int  PAIR2_FRAME = 5;
+  localparam int  BG_ZERO_FRAME = 13;
+
+  // Control register
+  localparam int  TRIGGERED = 1;
+  localparam int  BACKGROUND = 2;
+  localparam int  FINE = 32;
+
+  // Background run: a start every 32 cycles, 500 kS/s
+  localparam int  START_PERIOD = 32;
+  localparam real TRIGGERED_RATE = 16.0e6 / START_PERIOD;
+  localparam int  DELTA_RESET = 36829;
+  localparam int  OFFSET_START_ERROR = 2048;   // 2 LSB
+  localparam int  OFFSET_FRAMES = 512;         // 8 time constants of the 1/64 offset step
+  localparam int  FOREGROUND_OFFSETS = 256;
+
+  // A stage that sees no pair, or no offset frame, for this many cycles has stalled
+  localparam longint STALL_CYCLES = 8192;
 
   // Start errors of W_3 .. W_8, LSB
   localparam real START_ERROR [3:8] = '{3.0, -3.0, 3.0, -3.0, 3.0, -3.0};
@@ -18,12 +41,13 @@ module model_bench;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        en = 1'b0;
+  logic        start = 1'b0;
   logic        cal_req = 1'b0;
   logic        reg_we = 1'b0;
-  logic [3:0]  reg_addr = '0;
+  logic [4:0]  reg_addr = '0;
   logic [19:0] reg_wdata = '0;
   logic [19:0] reg_rdata;
-  logic [9:0]  data;
+  logic [11:0] data;
   logic        valid;
   logic        cal_busy;
   logic        cal_fail;
@@ -40,7 +64,7 @@ module model_bench;
   // Register port
   task automatic write_register(input int address, input int value);
     @(negedge clk);
-    reg_addr = 4'(address);
+    reg_addr = 5'(address);
     reg_wdata = 20'(value);
     reg_we = 1'b1;
     @(negedge clk);
@@ -49,9 +73,16 @@ module model_bench;
 
   task automatic read_register(input int address, output int value);
     @(negedge clk);
-    reg_addr = 4'(address);
+    reg_addr = 5'(address);
     #1;
     value = int'(reg_rdata);
+  endtask
+
+  // The offset register reads as a 20-bit two's complement value
+  task automatic read_offset(output int value);
+    read_register(11, value);
+    if (value >= 2 ** 19)
+      value -= 2 ** 20;
   endtask
 
   task automatic write_start_weights();
@@ -72,6 +103,32 @@ module model_bench;
     sum = real'(dut.logic_core.acc) / 1024.0 - 0.5;
   endtask
 
+  task automatic sine_on(input real rate);
+    source_amplitude = FULL_SCALE_VOLTS * 10.0 ** (-0.5 / 20.0);
+    source_frequency = rate * SINE_CYCLES / RECORD;
+  endtask
+
+  // A sine record of codes alone
+  task automatic record_codes(input string name);
+    integer file;
+    integer code;
+    real    sum;
+    file = $fopen(name, "w");
+    for (int i = 0; i < RECORD; i++) begin
+      next_code(code, sum);
+      $fdisplay(file, "%0d", code);
+    end
+    $fclose(file);
+  endtask
+
+  // Starts in triggered mode, one clock wide
+  logic starting = 1'b0;
+  int   start_phase = 0;
+  always @(negedge clk) begin
+    start <= starting && start_phase == 0;
+    start_phase <= starting ? (start_phase + 1) % START_PERIOD : 0;
+  end
+
   // Weights after each pair, taken in the second frame of the next one
   integer trajectory_file = 0;
   always @(posedge clk)
@@ -81,6 +138,34 @@ module model_bench;
       for (int k = 3; k <= 9; k++)
         $fwrite(trajectory_file, " %0d", dut.logic_core.weight[k]);
       $fwrite(trajectory_file, "\n");
+    end
+
+  // Background pairs as register 17 counts them, with the weights as each count is reached.
+  // The port is left at address 17 for the whole record.
+  integer background_file = 0;
+  int     background_pairs = 0;
+  longint background_seen_at = 0;
+  longint cycles = 0;
+  always @(negedge clk) begin
+    cycles++;
+    if (background_file != 0 && reg_addr == 5'd17 && int'(reg_rdata) != background_pairs) begin
+      background_pairs = int'(reg_rdata);
+      background_seen_at = cycles;
+      $fwrite(background_file, "%0d", background_pairs);
+      for (int k = 3; k <= 9; k++)
+        $fwrite(background_file, " %0d", dut.logic_core.weight[k]);
+      $fwrite(background_file, "\n");
+    end
+  end
+
+  // Background offset frames run out
+  int     offset_frames = 0;
+  longint offset_frame_at = 0;
+  always @(negedge clk)
+    if (int'(dut.logic_core.frame) == BG_ZERO_FRAME && dut.logic_core.cycle == 4'd15 &&
+        !dut.logic_core.frame_void) begin
+      offset_frames++;
+      offset_frame_at = cycles;
     end
 
   initial begin
@@ -93,6 +178,14 @@ module model_bench;
     integer levels_handle;
     integer ramp_steps;
     integer histogram [1024];
+    integer dc_codes [2][DC_LEVELS];
+    integer power_up_offset;
+    integer wanted_pairs;
+    real    offset_second;
+    integer offset_before;
+    integer offset_after;
+    integer offset_target;
+    integer frames_from;
 
     for (int i = 0; i < 1024; i++)
       histogram[i] = 0;
@@ -110,6 +203,7 @@ module model_bench;
       $fdisplay(file, "%0d %0d", address, value);
     end
     $fclose(file);
+    read_offset(power_up_offset);
     file = $fopen("array.txt", "w");
     for (int k = 0; k < 10; k++)
       $fdisplay(file, "%0d %0.6f", k, dut.core.weight[k]);
@@ -136,8 +230,7 @@ module model_bench;
     end
 
     // Sine, -0.5 dBFS
-    source_amplitude = FULL_SCALE_VOLTS * 10.0 ** (-0.5 / 20.0);
-    source_frequency = 1.0e6 * SINE_CYCLES / RECORD;
+    sine_on(1.0e6);
     next_code(code, sum);
     file = $fopen("sine.txt", "w");
     for (int i = 0; i < RECORD; i++) begin
@@ -162,6 +255,34 @@ module model_bench;
       source_dc = 0.0;
     end
 
+    // The same sine in the fine code. The first code after the write may still be a 10-bit one.
+    write_register(16, FINE);
+    next_code(code, sum);
+    next_code(code, sum);
+    sine_on(1.0e6);
+    next_code(code, sum);
+    record_codes("sine_fine.txt");
+    source_amplitude = 0.0;
+
+    // DC levels across 95 % of full scale in both formats, noise on, each set just after a
+    // valid as in the histogram
+    for (int format = 0; format < 2; format++) begin
+      write_register(16, format == 0 ? 0 : FINE);
+      next_code(code, sum);
+      next_code(code, sum);
+      for (int i = 0; i < DC_LEVELS; i++) begin
+        source_dc = FULL_SCALE_VOLTS * DC_SPAN * (2.0 * i / (DC_LEVELS - 1) - 1.0);
+        next_code(dc_codes[format][i], sum);
+      end
+    end
+    source_dc = 0.0;
+    write_register(16, 0);
+    file = $fopen("dc.txt", "w");
+    for (int i = 0; i < DC_LEVELS; i++)
+      $fdisplay(file, "%0.7f %0d %0d", FULL_SCALE_VOLTS * DC_SPAN * (2.0 * i / (DC_LEVELS - 1) - 1.0),
+                dc_codes[0][i], dc_codes[1][i]);
+    $fclose(file);
+
     // Learning again from the same start, with every pair's weights recorded
     write_register(12, CONVERGENCE_PAIRS);
     write_register(13, 0);
@@ -174,6 +295,66 @@ module model_bench;
     wait_calibration();
     $fclose(trajectory_file);
     trajectory_file = 0;
+
+    // Background: a second start from the same written weights, delta at its reset value and
+    // the offset 2 LSB off, with both counts at zero, so that no foreground step runs
+    if (!$value$plusargs("background_pairs=%d", wanted_pairs))
+      $fatal(1, "model bench: no +background_pairs=N");
+    @(negedge clk);
+    en = 1'b0;
+    write_register(12, 0);
+    write_register(13, 0);
+    write_start_weights();
+    write_register(10, DELTA_RESET);
+    write_register(11, power_up_offset + OFFSET_START_ERROR);
+    write_register(16, TRIGGERED | BACKGROUND);
+    sine_on(TRIGGERED_RATE);
+    @(negedge clk);
+    reg_addr = 5'd17;
+    background_pairs = 0;
+    background_seen_at = cycles;
+    background_file = $fopen("background_trajectory.txt", "w");
+    en = 1'b1;
+    starting = 1'b1;
+    while (background_pairs < wanted_pairs && cycles - background_seen_at < STALL_CYCLES)
+      repeat (16) @(negedge clk);
+    $fclose(background_file);
+    background_file = 0;
+    $display("model: %0d background pairs recorded", background_pairs);
+
+    // The sine while the background runs on
+    next_code(code, sum);
+    record_codes("background_sine.txt");
+
+    // The offset at the other end of the temperature range. With the background off the
+    // register would keep the value that it holds at the switch.
+    if ($value$plusargs("offset_second=%f", offset_second)) begin
+      read_offset(offset_before);
+      dut.core.offset_lsb = offset_second;
+      frames_from = offset_frames;
+      offset_frame_at = cycles;
+      while (offset_frames < frames_from + OFFSET_FRAMES && cycles - offset_frame_at < STALL_CYCLES)
+        repeat (16) @(negedge clk);
+      read_offset(offset_after);
+      $display("model: %0d background offset frames after the switch", offset_frames - frames_from);
+
+      // The target: the mean of 256 zero-input conversions, as the foreground takes it
+      starting = 1'b0;
+      source_amplitude = 0.0;
+      write_register(16, 0);
+      write_register(12, 0);
+      write_register(13, FOREGROUND_OFFSETS);
+      @(negedge clk);
+      cal_req = 1'b1;
+      @(negedge clk);
+      cal_req = 1'b0;
+      wait_calibration();
+      read_offset(offset_target);
+      file = $fopen("background_offset.txt", "w");
+      $fdisplay(file, "%0.6f %0.6f %0.6f", offset_before / 1024.0, offset_after / 1024.0, offset_target / 1024.0);
+      $fclose(file);
+    end
+    starting = 1'b0;
 
     $display("model: comparator noise applied %0.5f LSB rms over %0d decisions",
              $sqrt(dut.core.noise_square_sum / dut.core.noise_draws), dut.core.noise_draws);

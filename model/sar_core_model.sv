@@ -3,7 +3,7 @@
 // Real-number model of sar_core. It samples the input on the bottom plates with the track lag
 // and the kT/C noise of the array, makes each decision on the residue left by the weights of
 // both arrays with the unsettled part of the last step, and adds the comparator's offset and
-// input noise. Every figure is read from the block runs of the same corner and draw (+blocks=FILE).
+// input noise. Every figure is read from the block runs of the same corner and seed (+blocks=FILE).
 module sar_core_model (
   input  logic       trk,
   input  logic       tsw,
@@ -23,13 +23,18 @@ module sar_core_model (
   localparam real BOLTZMANN = 1.380649e-23;
   localparam real PI = 3.14159265358979;
 
-  // Block figures
-  real weight [10];       // LSB, differential, summing to 512
-  real unsettled [10];    // LSB, positive where the top plates lag the step
+  // Block figures. The core deck gives the weights, the unsettled steps, the track time constants
+  // and the array's capacitance, the noise and offset decks the rest. Those two decks place their
+  // instances in another order than the core deck, which ngspice draws in netlist order, so at a
+  // mismatch sample their comparator is another draw of the kit's statistics than the devices
+  // behind the weights.
+  real weight [10];       // LSB, differential, summing to 512: charge ratios of both arrays
+  real unsettled [10];    // LSB, positive where the top plates lag, taken on the design weights' steps
   real tau_ns [3];        // track time constant at 0.3, 0.9 and 1.5 V
-  real noise_lsb;
-  real offset_lsb;        // input at which the decision flips
-  real csample_ff;
+  real noise_lsb;         // comparator input noise, LSB rms, a .noise estimate
+  real offset_lsb;        // input at which the decision flips, LSB
+  real csample_ff;        // array of one side seen from its top plate
+  real atten;             // top plate's attenuation, bottom plates to top plates
   real temperature;
   real ktc_lsb;
 
@@ -79,11 +84,16 @@ module sar_core_model (
     noise_lsb = read_figure(blocks_file, "noise_lsb");
     offset_lsb = read_figure(blocks_file, "offset_lsb");
     csample_ff = read_figure(blocks_file, "csample_ff");
+    atten = read_figure(blocks_file, "atten");
+    if (atten <= 0.0 || atten > 1.0)
+      $fatal(1, "sar_core_model: an attenuation of %f is not a capacitive divider", atten);
 
-    // sampled kT/C of both sides, differential
-    ktc_lsb = $sqrt(2.0 * BOLTZMANN * (temperature + 273.15) / (csample_ff * 1.0e-15)) / LSB_VOLTS;
+    // Sampled kT/C of both sides, differential. The top switch leaves kT C_top of charge noise on
+    // the whole top node, and the input sees it through the array, so referred to the bottom
+    // plates it is kT / (C_array atten).
+    ktc_lsb = $sqrt(2.0 * BOLTZMANN * (temperature + 273.15) / (csample_ff * atten * 1.0e-15)) / LSB_VOLTS;
     random_state = 64'h9E3779B97F4A7C15 ^ 64'(seed_value);
-    $display("model: kT/C %0.4f LSB rms, comparator noise %0.4f LSB rms, offset %0.3f LSB",
+    $display("model: kT/C %0.5f LSB rms, comparator noise %0.4f LSB rms, offset %0.3f LSB",
              ktc_lsb, noise_lsb, offset_lsb);
   end
 

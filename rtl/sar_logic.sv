@@ -248,12 +248,33 @@ module sar_logic (
   // Background frames
   assign background_allowed = background && !background_frozen && (triggered || steal != '0);
   assign steal_due = (steal_count | ~10'((11'd1 << (4'd3 + 4'(steal))) - 11'd1)) == '1;
+
+  // The frame after a background frame is chosen at the edge that counts that frame, so the
+  // choice is made from the state that its end leaves, not from the state it began with
+  logic       lead_after;
+  logic       second_after;
+  logic [2:0] slot_after;
+  always_comb begin
+    lead_after = need_lead;
+    second_after = second_half;
+    slot_after = slot;
+    if (restart_background) begin
+      lead_after = 1'b1;
+      second_after = 1'b0;
+      slot_after = '0;
+    end else if (frame_end && !frame_void && free_frame && frame != PAUSE) begin
+      lead_after = need_lead && frame != BG_LEAD;
+      second_after = frame == BG_PAIR1 || (second_half && frame != BG_PAIR2);
+      slot_after = frame == BG_LEAD ? slot : slot + 3'd1;
+    end
+  end
+
   always_comb
-    if (need_lead)
+    if (lead_after)
       background_next = BG_LEAD;
-    else if (slot == 3'd7)
+    else if (slot_after == 3'd7)
       background_next = BG_ZERO;
-    else if (second_half)
+    else if (second_after)
       background_next = BG_PAIR2;
     else
       background_next = BG_PAIR1;
@@ -410,16 +431,32 @@ module sar_logic (
   assign pair_frame = frame == PAIR1 || frame == PAIR2 || frame == BG_PAIR1 || frame == BG_PAIR2;
   assign plate_code = frame == PAIR2 || frame == BG_PAIR2 ? stimulus & ~10'b00_0010_0000 : stimulus;
 
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n)
+      track_hold <= 1'b0;
+    else
+      track_hold <= cycle != 4'd4;
+
+  // The plates and the decision take a gate on the inverted clock, open in converting frames
+  // and until the plates are back at vcm
+  logic clk_inverted;
+  logic plate_clk;
+  assign clk_inverted = !clk;
+  sar_clock_gate plate_gate (
+    .clk(clk_inverted),
+    .force_on(in_reset),
+    .enable(converting || dacp != '0 || dacn != '0),
+    .gated_clk(plate_clk)
+  );
+
   // The calibration code goes onto the bottom plates half a cycle after tsw closes, so the
   // floating top plates never see the step from the last conversion's code.
-  always_ff @(negedge clk or negedge rst_n)
+  always_ff @(posedge plate_clk or negedge rst_n)
     if (!rst_n) begin
       decision <= 1'b0;
       dacp <= '0;
       dacn <= '0;
-      track_hold <= 1'b0;
     end else begin
-      track_hold <= cycle != 4'd4;
       if (converting && cycle >= 4'd5)
         decision <= cmp;
 
@@ -556,12 +593,17 @@ module sar_logic (
   logic acc_clk;
   sar_clock_gate acc_gate (.clk, .force_on(in_reset), .enable(acc_op != HOLD), .gated_clk(acc_clk));
 
-  always_ff @(posedge acc_clk)
-    case (acc_op)
-      LOAD:    acc <= load_value;
-      SHIFT:   acc <= acc >>> 1;
-      default: acc <= acc_sum;
-    endcase
+  // The datapath registers are reset too, so that no unknown reaches a routed netlist's
+  // simulation through logic that the mapping has merged
+  always_ff @(posedge acc_clk or negedge rst_n)
+    if (!rst_n)
+      acc <= '0;
+    else
+      case (acc_op)
+        LOAD:    acc <= load_value;
+        SHIFT:   acc <= acc >>> 1;
+        default: acc <= acc_sum;
+      endcase
 
   // Decisions of the frame, d_9 first
   logic [9:0] decisions;
@@ -572,8 +614,11 @@ module sar_logic (
     .gated_clk(decisions_clk)
   );
 
-  always_ff @(posedge decisions_clk)
-    decisions <= {decisions[8:0], decision};
+  always_ff @(posedge decisions_clk or negedge rst_n)
+    if (!rst_n)
+      decisions <= '0;
+    else
+      decisions <= {decisions[8:0], decision};
 
   // Background bookkeeping
   logic background_done;
@@ -651,11 +696,11 @@ module sar_logic (
   logic        first_frame_starts;
   logic        lfsr_seed;
   logic        lfsr_clk;
-  assign lfsr_seed = (frame_d == LEAD && frame != LEAD) || restart_event;
+  assign lfsr_seed = (frame_d == LEAD && frame != LEAD) || restart_event || (frame == IDLE && en);
   assign first_frame_starts = (frame_d == PAIR1 || frame_d == BG_PAIR1) && cycle_d == 4'd0;
   sar_clock_gate lfsr_gate (
     .clk, .force_on(in_reset),
-    .enable(frame == PAIR1 || frame == BG_PAIR1 || first_frame_starts || lfsr_seed),
+    .enable(frame == PAIR1 || (frame == BG_PAIR1 && !frame_void) || first_frame_starts || lfsr_seed),
     .gated_clk(lfsr_clk)
   );
 
@@ -679,10 +724,14 @@ module sar_logic (
   assign first_done = frame_end && (frame == PAIR1 || (frame == BG_PAIR1 && !frame_void));
   sar_clock_gate first_gate (.clk, .force_on(in_reset), .enable(first_done), .gated_clk(first_clk));
 
-  always_ff @(posedge first_clk) begin
-    first_sum <= acc_sum[HOLD_BITS-1:0];
-    first_decisions <= decisions[9:3];
-  end
+  always_ff @(posedge first_clk or negedge rst_n)
+    if (!rst_n) begin
+      first_sum <= '0;
+      first_decisions <= '0;
+    end else begin
+      first_sum <= acc_sum[HOLD_BITS-1:0];
+      first_decisions <= decisions[9:3];
+    end
 
   // LMS step
   //
@@ -704,16 +753,24 @@ module sar_logic (
 
   sar_clock_gate engine_gate (.clk, .force_on(in_reset), .enable(second_done), .gated_clk(engine_clk));
 
-  always_ff @(posedge engine_clk) begin
-    error_sign <= acc_sum == '0 ? 2'sd0 : acc_sum[ACC_BITS-1] ? -2'sd1 : 2'sd1;
-    for (int k = 3; k <= 8; k++)
-      gradient[k] <= gradient_sign(first_decisions[k - 3], decisions[k], first_decisions[6], decisions[9]);
-    if (frame == PAIR2)
-      step_shift <= count[16:12] == '0 ? 3'd4 : count[16:13] == '0 ? 3'd2 : 3'd0;
-    else
-      step_shift <= background_gear == 2'd0 ? 3'd4 : background_gear == 2'd1 ? 3'd2 : background_shift;
-    step_skip <= frame == BG_PAIR2 && background_gear == 2'd2 && background_step == 2'd3 && !background_pairs[0];
-  end
+  always_ff @(posedge engine_clk or negedge rst_n)
+    if (!rst_n) begin
+      error_sign <= '0;
+      for (int k = 3; k <= 8; k++)
+        gradient[k] <= '0;
+      step_shift <= '0;
+      step_skip <= 1'b0;
+    end else begin
+      error_sign <= acc_sum == '0 ? 2'sd0 : acc_sum[ACC_BITS-1] ? -2'sd1 : 2'sd1;
+      for (int k = 3; k <= 8; k++)
+        gradient[k] <= gradient_sign(first_decisions[k - 3], decisions[k], first_decisions[6], decisions[9]);
+      if (frame == PAIR2)
+        step_shift <= count[16:12] == '0 ? 3'd4 : count[16:13] == '0 ? 3'd2 : 3'd0;
+      else
+        step_shift <= background_gear == 2'd0 ? 3'd4 : background_gear == 2'd1 ? 3'd2 : background_shift;
+      step_skip <= frame == BG_PAIR2 && background_gear == 2'd2 && background_step == 2'd3 &&
+                   !background_pairs[0];
+    end
 
   // A frame dropped for a start leaves the rest of the step to the conversion after it, from
   // the cycle where it stopped. A restart of the schedule drops a step that has not landed.
@@ -781,7 +838,11 @@ module sar_logic (
     update_mask = cycle == 4'd0 ? 19'h0FFFF : weight_mask(int'(refreshed_index));
   end
 
-  assign update_result = stepped(operand[18:0], step, update_mask);
+  // The step adder sees the operand only while a step lands, so it stays still the rest of
+  // the time
+  logic [18:0] step_operand;
+  assign step_operand = refresh || delta_refresh ? operand[18:0] : '0;
+  assign update_result = stepped(step_operand, step, update_mask);
 
   // Weights. A write from the register port wins over the engine in the same cycle.
   logic lead_write;
@@ -909,17 +970,27 @@ module sar_logic (
                             background_gear == 2'd2;
   assign check_delta = operand_index == DELTA && cycle == 4'd4 && (frame == TAIL2 || background_check);
   assign check_weight = cycle >= 4'd5 && cycle <= 4'd11 && (frame == TAIL2 || background_check);
-  assign value_bad = out_of_range(operand_index, addend[18:0]);
+  assign value_bad = out_of_range(operand_index, check_delta || check_weight ? addend[18:0] : 19'd0);
   assign foreground_fail = |weight_flags || delta_flag || offset_out_of_range(offset);
 
-  always_ff @(posedge clk or negedge rst_n)
+  logic check_clk;
+  logic check_clear;
+  assign check_clear = (frame_d == LEAD && frame != LEAD) || (background_frozen && (cal_req || reg_we));
+  sar_clock_gate check_gate (
+    .clk,
+    .force_on(in_reset),
+    .enable(check_clear || check_delta || check_weight || zero_write || (frame == TAIL2 && cycle == 4'd15)),
+    .gated_clk(check_clk)
+  );
+
+  always_ff @(posedge check_clk or negedge rst_n)
     if (!rst_n) begin
       weight_flags <= '0;
       delta_flag <= 1'b0;
       offset_flag <= 1'b0;
       cal_fail <= 1'b0;
       background_frozen <= 1'b0;
-    end else if ((frame_d == LEAD && frame != LEAD) || (background_frozen && (cal_req || reg_we))) begin
+    end else if (check_clear) begin
       weight_flags <= '0;
       delta_flag <= 1'b0;
       offset_flag <= 1'b0;

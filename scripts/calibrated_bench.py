@@ -6,11 +6,13 @@ import pathlib
 import subprocess
 import sys
 
-import model_blocks
-import model_run
-
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-LEVELS = ROOT / "tests/cases/levels16_saved.txt"
+sys.path.insert(0, str(ROOT / "model"))
+
+import model_blocks  # noqa: E402
+import model_run  # noqa: E402
+
+LEVELS = ROOT / "tests/cases/levels16.txt"
 SHIM = ROOT / "build/cosim/sar_shim.vvp"
 SAVED_REGISTERS = range(12)   # weights 0 to 9, stimulus step, offset
 
@@ -41,9 +43,10 @@ def write_deck(folder):
         f".include {netlist}",
         model_blocks.kit_cells(body, pathlib.Path(os.environ["PDK_ROOT"]) / model_blocks.KIT_CELLS),
         without_includes(ROOT / "spice/sar_core.spice"),
-        (ROOT / "benches/levels16_saved.inc").read_text(),
+        (ROOT / "benches/levels16.inc").read_text(),
         '.model logic_model d_cosim simulation="ivlng"',
         '+ sim_args=["sar_shim.vvp" "+calibration_pairs=0" "+offset_conversions=0" "+saved_registers"]',
+        "vstart start 0 0",
         body,
         "* The tail node is named xpreamp_tail only in the extracted comparator, so this measure",
         "* fails on a schematic one.",

@@ -27,21 +27,16 @@
 .param p_cm_p = {(nf_cm_p+1)*(w_cm_p/nf_cm_p+0.29)}
 
 * input switch
-* lvt NMOS, 2 um a unit (683 um a side). Its channel loads the 1 kohm source at
-* 0.3 V as the PMOS channel does at 1.5 V, which keeps tau level across the range,
-* and at ss_cold it still carries a third of the current at 0.9 V.
+* lvt NMOS, 2 um a unit, sized with the PMOS for a level tau
 xin_n bot in_ngate vin vssa sky130_fd_pr__nfet_01v8_lvt w={w_in_n} l=0.15 nf={nf_in_n}
 + ad={a_in_n} as={a_in_n} pd={p_in_n} ps={p_in_n}
-* lvt PMOS at its 0.35 um minimum length, 0.6 um a unit (205 um a side): carries
-* the middle of the range at ss_cold, and sets how far tau at 0.9 V rises above
-* tau at 1.5 V there. Its channel charge at 0.9 V sets the same rise at tt.
+* lvt PMOS, 0.6 um a unit, carries mid-range at ss_cold
 xin_p bot in_pgate vin vdda sky130_fd_pr__pfet_01v8_lvt w={w_in_p} l=0.35 nf={nf_in_p}
 + ad={a_in_p} as={a_in_p} pd={p_in_p} ps={p_in_p}
 
 * vcm transmission gate
-* lvt PMOS, 0.17 um a unit at l=0.5: about 600 ohm a side at 0.9 V, ss_cold. At l=0.35 it
-* leaked 1.4 uA a side from a plate tracking 1.5 V with its gate at 1.62 V (ff, 125 C), which
-* is 0.65 LSB of track error through the 1 kOhm source; l=0.5 leaks about 8 times less.
+* lvt PMOS, 0.17 um a unit. It is 0.5 um long because at 0.35 um it leaked from a plate
+* tracking 1.5 V at ff, 125 C and 1.62 V, 0.65 LSB of track error.
 xcm_p bot vcm_pgate vcm vdda sky130_fd_pr__pfet_01v8_lvt w={w_cm_p} l=0.5 nf={nf_cm_p}
 + ad={a_cm_p} as={a_cm_p} pd={p_cm_p} ps={p_cm_p}
 * lvt NMOS, 0.03 um a unit: helps at the typical and fast corners

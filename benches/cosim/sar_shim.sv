@@ -3,19 +3,20 @@
 // Bench top that runs sar_logic inside ngspice through d_cosim; bench code, not product
 
 module sar_shim (
-  input  logic [3:0]  in,
+  input  logic [4:0]  in,
   output logic [23:0] out
 );
 
   logic        clk;
   logic        rst_n;
   logic        en;
+  logic        start;
   logic        cmp;
   logic        reg_we;
-  logic [3:0]  reg_addr;
+  logic [4:0]  reg_addr;
   logic [19:0] reg_wdata;
   logic [19:0] reg_rdata;
-  logic [9:0]  data;
+  logic [11:0] data;
   logic        valid;
   logic        cal_busy;
   logic        cal_fail;
@@ -27,15 +28,16 @@ module sar_shim (
   logic        bias_en;
 
   // The first node of a bracketed list in the deck is the top bit of the vector, on both
-  // sides, so the deck lists [clk rst_n en cmp] and [trk tsw dacp9 .. dacp0 dacn9 .. dacn0
+  // sides, so the deck lists [clk rst_n en start cmp] and [trk tsw dacp9 .. dacp0 dacn9 .. dacn0
   // cmp_clk bias_en].
-  assign {clk, rst_n, en, cmp} = in;
+  assign {clk, rst_n, en, start, cmp} = in;
   assign out = {trk, tsw, dacp, dacn, cmp_clk, bias_en};
 
   sar_logic logic_core (
     .clk,
     .rst_n,
     .en,
+    .start,
     .cal_req(1'b0),
     .cmp,
     .reg_we,
@@ -61,86 +63,130 @@ module sar_shim (
   //   zero sum S         an offset conversion's sum in LSB
   //   stimulus S         D1 - D2 of the last pair, from the register port
   //   offset S from N    the offset that the logic measured over N conversions, in LSB
+  //   registers N from F saved registers written from the file F
+  // and in triggered or background runs:
+  //   start at edge E    a rising clock edge that saw start, counted from 0 at 10 ns
+  //   sample at edge E   the edge at which tsw fell in a conversion frame
+  //   background d1 plate P sum S decisions D at edge E
+  //   background d2 plate P sum S decisions D at edge E
+  //                      a background pair's frame, with its eleven decisions (d_9 first, the
+  //                      redundant one last) and the edge at which its tsw fell
   integer codes_file;
 
-  initial
-    codes_file = $fopen("codes.txt", "w");
+  // Register writes made after reset, one a cycle: the calibration counts, the control register
+  // with +control=N, and the saved registers, in that order
+  localparam int WRITES = 24;
+  integer      write_count = 0;
+  logic [4:0]  write_address [WRITES];
+  logic [19:0] write_value [WRITES];
 
-  // Calibration counts from the deck's sim_args. A deck that leaves one out gets a line that
-  // code_error.py rejects and no register write, so its run fails.
+  task automatic add_write(input integer address, input integer value);
+    write_address[write_count] = 5'(address);
+    write_value[write_count] = 20'(value);
+    write_count = write_count + 1;
+  endtask
+
+  // Saved registers are one "address value" a line, from saved_registers.txt in the run folder
+  // with +saved_registers, or from a file of the project with +registers:PATH. ngspice evaluates
+  // a sim_args entry NAME=VALUE as an expression and lowers the case of every entry, so the path
+  // follows a colon, relative to the project, whose root make builds into the shim.
+`ifndef PROJECT_ROOT
+  `define PROJECT_ROOT "."
+`endif
+
   integer pairs;
   integer offsets;
-  logic   counts_given;
+  integer control;
+  integer restart_edge;
+  logic   restart_given;
 
   initial begin
-    counts_given = $value$plusargs("calibration_pairs=%d", pairs) &&
-                   $value$plusargs("offset_conversions=%d", offsets);
-    if (!counts_given) begin
+    string  name;
+    string  path;
+    string  line;
+    integer handle;
+    integer address;
+    integer value;
+    integer loaded;
+    codes_file = $fopen("codes.txt", "w");
+
+    // A deck that leaves out a count gets a line that code_error.py rejects, so its run fails
+    if ($value$plusargs("calibration_pairs=%d", pairs) && $value$plusargs("offset_conversions=%d", offsets)) begin
+      add_write(12, pairs);
+      add_write(13, offsets);
+    end else
       $fdisplay(codes_file, "error: sim_args lack +calibration_pairs= or +offset_conversions=");
+    if ($value$plusargs("control=%d", control))
+      add_write(16, control);
+
+    path = "";
+    if ($value$plusargs("registers:%s", name))
+      path = {`PROJECT_ROOT, "/", name};
+    else if ($test$plusargs("saved_registers")) begin
+      name = "saved_registers.txt";
+      path = name;
+    end
+    if (path != "") begin
+      handle = $fopen(path, "r");
+      if (handle == 0)
+        $fdisplay(codes_file, "error: cannot read %0s", name);
+      else begin
+        loaded = 0;
+        while ($fgets(line, handle) > 0)
+          if ($sscanf(line, "%d %d", address, value) == 2 && write_count < WRITES) begin
+            add_write(address, value);
+            loaded = loaded + 1;
+          end else if (line != "\n" && line.substr(0, 0) != "#")
+            $fdisplay(codes_file, "error: %0s has a line that is not 'address value'", name);
+        $fclose(handle);
+        $fdisplay(codes_file, "registers %0d from %0s", loaded, name);
+      end
+    end
+    $fflush(codes_file);
+
+    restart_given = $value$plusargs("restart_edge=%d", restart_edge);
+  end
+
+  // Rising edges, counted from 0 at the deck's first one (10 ns). Blocking, so that the rest of
+  // the edge sees the new count.
+  integer edge_count = -1;
+
+  always @(posedge clk) begin
+    edge_count = edge_count + 1;
+    if (start === 1'b1 && rst_n === 1'b1) begin
+      $fdisplay(codes_file, "start at edge %0d", edge_count);
       $fflush(codes_file);
     end
   end
 
-  // Saved registers, with +saved_registers, from saved_registers.txt in the run folder, one
-  // "address value" a line (weights, stimulus step and offset), written after the counts. ngspice
-  // evaluates a sim_args entry NAME=VALUE as an expression, so the file name can't be passed.
-  integer      saved_count = 0;
-  logic [3:0]  saved_address [16];
-  logic [19:0] saved_value [16];
-
-  initial begin
-    string  registers_file;
-    integer handle;
-    integer address;
-    integer value;
-    registers_file = "saved_registers.txt";
-    if ($test$plusargs("saved_registers")) begin
-      handle = $fopen(registers_file, "r");
-      if (handle == 0) begin
-        $fdisplay(codes_file, "error: cannot read %0s", registers_file);
-        $fflush(codes_file);
-      end else begin
-        while (saved_count < 16 && $fscanf(handle, "%d %d\n", address, value) == 2) begin
-          saved_address[saved_count] = 4'(address);
-          saved_value[saved_count] = 20'(value);
-          saved_count = saved_count + 1;
-        end
-        $fclose(handle);
-        $fdisplay(codes_file, "registers %0d from %0s", saved_count, registers_file);
-        $fflush(codes_file);
-      end
-    end
-  end
-
-  // Both counts are written in the first two cycles after reset, ahead of en, which the deck
-  // raises at least 1 us after rst_n. Saved registers follow, one a cycle, and land within
-  // the 32 cycles that the logic waits after en.
+  // The writes start in the first cycle after reset, ahead of en, which the deck raises at least
+  // 1 us after rst_n, and land within the 32 cycles that the logic waits after en. A restart of
+  // the background schedule, with +restart_edge=E, reads register 3 and writes it back with its
+  // own value, the write taken at edge E.
   integer setup_step;
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       setup_step <= 0;
       reg_we <= 1'b0;
-      reg_addr <= 4'd12;
+      reg_addr <= 5'd12;
       reg_wdata <= '0;
     end else begin
-      if (setup_step == 0) begin
-        reg_we <= counts_given;
-        reg_addr <= 4'd12;
-        reg_wdata <= 20'(pairs);
-      end else if (setup_step == 1) begin
-        reg_we <= counts_given;
-        reg_addr <= 4'd13;
-        reg_wdata <= 20'(offsets);
-      end else if (setup_step < 2 + saved_count) begin
+      if (setup_step < write_count) begin
         reg_we <= 1'b1;
-        reg_addr <= saved_address[setup_step - 2];
-        reg_wdata <= saved_value[setup_step - 2];
+        reg_addr <= write_address[setup_step];
+        reg_wdata <= write_value[setup_step];
+        setup_step <= setup_step + 1;
+      end else if (restart_given && edge_count == restart_edge - 2) begin
+        reg_we <= 1'b0;
+        reg_addr <= 5'd3;
+      end else if (restart_given && edge_count == restart_edge - 1) begin
+        reg_we <= 1'b1;
+        reg_addr <= 5'd3;
+        reg_wdata <= reg_rdata;
       end else begin
         reg_we <= 1'b0;
-        reg_addr <= 4'd15;
+        reg_addr <= 5'd15;
       end
-      if (setup_step < 2 + saved_count)
-        setup_step <= setup_step + 1;
     end
 
   // Sampling instant and plate code
@@ -153,6 +199,10 @@ module sar_shim (
   always @(negedge tsw) begin
     sample_time = $realtime;
     plate_code = dacp;
+    if (logic_core.triggered && logic_core.frame == logic_core.CONVERT) begin
+      $fdisplay(codes_file, "sample at edge %0d", edge_count);
+      $fflush(codes_file);
+    end
   end
 
   always @(posedge clk)
@@ -194,6 +244,39 @@ module sar_shim (
     zero_ending = logic_core.frame == logic_core.OFFSETS && logic_core.cycle == 4'd15;
     if (logic_core.frame == logic_core.OFFSETS && logic_core.cycle == 4'd4)
       offset_samples = offset_samples + 1;
+  end
+
+  // Background pairs. The first frame's sum is kept in first_sum once the frame ends; the
+  // second frame's is taken from the accumulator as for a foreground pair. Each line is written
+  // in the cycle after its frame, when the decisions are still those of the frame. A frame
+  // under way at a restart of the schedule is not used, so it is not written.
+  logic               background_first_ending = 1'b0;
+  logic               background_second_ending = 1'b0;
+  logic signed [41:0] background_second_start;
+  integer             background_edge;
+
+  always @(negedge clk) begin
+    if ((logic_core.frame == logic_core.BG_PAIR1 || logic_core.frame == logic_core.BG_PAIR2) &&
+        logic_core.cycle == 4'd4)
+      background_edge = edge_count;
+    if (logic_core.frame == logic_core.BG_PAIR2 && logic_core.cycle == 4'd5)
+      background_second_start = $signed(logic_core.acc);
+    if (background_first_ending) begin
+      $fdisplay(codes_file, "background d1 plate %b sum %0.4f decisions %b at edge %0d", plate_code,
+                $signed(logic_core.first_sum) / 1024.0, {logic_core.decisions, logic_core.decision},
+                background_edge);
+      $fflush(codes_file);
+    end
+    if (background_second_ending) begin
+      $fdisplay(codes_file, "background d2 plate %b sum %0.4f decisions %b at edge %0d", plate_code,
+                (background_second_start - $signed(logic_core.acc)) / 1024.0,
+                {logic_core.decisions, logic_core.decision}, background_edge);
+      $fflush(codes_file);
+    end
+    background_first_ending = logic_core.frame == logic_core.BG_PAIR1 && logic_core.cycle == 4'd15 &&
+                              !logic_core.frame_void;
+    background_second_ending = logic_core.frame == logic_core.BG_PAIR2 && logic_core.cycle == 4'd15 &&
+                               !logic_core.frame_void;
   end
 
   // cal_busy starts unknown, so its fall is taken from the clock, not from an edge event

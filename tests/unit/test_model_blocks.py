@@ -1,4 +1,4 @@
-"""Short tests of scripts/model_blocks.py, without ngspice."""
+"""Short tests of model/model_blocks.py, without ngspice."""
 
 import pathlib
 import sys
@@ -6,7 +6,7 @@ import tempfile
 import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "model"))
 
 import model_blocks  # noqa: E402
 from model_blocks import BlockRunError  # noqa: E402
@@ -144,6 +144,16 @@ class Netlists(unittest.TestCase):
             self.assertNotIn("buf_1", text)
             with self.assertRaises(BlockRunError):
                 model_blocks.kit_cells("x1 a 0 0 v v b sky130_fd_sc_hd__buf_8\n", library)
+
+    def test_header_at_another_temperature(self):
+        header = "* tt\n.lib models tt\n.option seed=2\n.temp 27\n.param vdd=1.8\n"
+        self.assertEqual(model_blocks.header_at(header, 125), "* tt\n.lib models tt\n.option seed=2\n.temp 125\n.param vdd=1.8\n")
+        self.assertIn(".temp -40\n", model_blocks.header_at(header.replace("27", "125"), -40))
+
+    def test_header_without_one_temperature_fails(self):
+        for header in ("* tt\n.param vdd=1.8\n", "* tt\n.temp 27\n.temp 27\n"):
+            with self.assertRaisesRegex(BlockRunError, ".temp"):
+                model_blocks.header_at(header, 125)
 
     def test_point_needs_signoff(self):
         with self.assertRaisesRegex(BlockRunError, "SIGNOFF_HEADER"):

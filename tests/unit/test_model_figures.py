@@ -1,4 +1,4 @@
-"""Short tests of scripts/model_figures.py."""
+"""Short tests of model/model_figures.py."""
 
 import math
 import pathlib
@@ -10,7 +10,7 @@ import unittest
 import numpy
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "model"))
 
 import model_figures  # noqa: E402
 
@@ -117,6 +117,116 @@ class LearnError(unittest.TestCase):
             model_figures.learn_error(learned, ARRAY)
 
 
+# ARRAY sums to 512, so its weights are their own targets
+TARGETS = [ARRAY[k] for k in range(3, 10)]
+
+
+def background(settle, pairs=20480, off=2.0, weights=TARGETS):
+    """Weight j is `off` LSB away until its own settling count, then on its target."""
+    return [[count] + [value + (off if count < at else 0.0) for value, at in zip(weights, settle)]
+            for count in range(1, pairs + 1)]
+
+
+class BackgroundConvergence(unittest.TestCase):
+    def settle(self, **at):
+        return [at.get(f"w{k}", 0) for k in range(3, 10)]
+
+    def test_known_settling_count(self):
+        rows = background(self.settle(w5=6000))
+        self.assertEqual(model_figures.background_converge_pairs(rows, ARRAY, 20480), 6000)
+
+    def test_latest_weight_in_both_orders(self):
+        for settle in (self.settle(w3=2000, w9=9000), self.settle(w3=9000, w9=2000)):
+            self.assertEqual(model_figures.background_converge_pairs(background(settle), ARRAY, 20480), 9000)
+
+    def test_tolerance_is_against_the_array_not_the_end(self):
+        # a weight that stays put 0.3 LSB off its target never converges, and 0.2 LSB off always has
+        for shift, expected in ((0.3, 20481), (0.2, 1), (-0.3, 20481)):
+            rows = background(self.settle())
+            for row in rows:
+                row[5] += shift
+            self.assertEqual(model_figures.background_converge_pairs(rows, ARRAY, 20480), expected)
+
+    def test_array_scaled_to_512(self):
+        doubled = {k: 2 * w for k, w in ARRAY.items()}
+        self.assertEqual(model_figures.background_converge_pairs(background(self.settle(w4=700)), doubled, 20480), 700)
+
+    def test_unconverged_or_short_record_fails_the_row(self):
+        self.assertEqual(model_figures.background_converge_pairs(background(self.settle(w8=30000)), ARRAY, 20480), 20481)
+        self.assertEqual(model_figures.background_converge_pairs(background(self.settle(), pairs=900), ARRAY, 20480),
+                         20481)
+        self.assertEqual(model_figures.background_converge_pairs([], ARRAY, 20480), 20481)
+
+    def test_skipped_count_or_garbled_rows_fail(self):
+        rows = background(self.settle(w5=10))
+        del rows[300]
+        with self.assertRaises(model_figures.FigureError):
+            model_figures.background_converge_pairs(rows, ARRAY, 20480)
+        with self.assertRaises(model_figures.FigureError):
+            model_figures.background_converge_pairs([row[:5] for row in background(self.settle())], ARRAY, 20480)
+        array = dict(ARRAY)
+        del array[0]
+        with self.assertRaises(model_figures.FigureError):
+            model_figures.background_converge_pairs(background(self.settle()), array, 20480)
+
+
+LSB = 2.4 / 1024
+
+
+def transfer(gain, offset, steps, levels=512):
+    """Codes of a rounding converter with a relative gain error and an offset in input LSB."""
+    volts = numpy.linspace(-0.95, 0.95, levels) * 1.2
+    codes = numpy.floor(steps * ((1 + gain) * volts / LSB + offset + 512) + 0.5)
+    return volts, codes
+
+
+class TransferErrors(unittest.TestCase):
+    def test_ideal_converter(self):
+        for steps in (1, 4):
+            offset, gain = model_figures.transfer_errors(*transfer(0.0, 0.0, steps), steps)
+            self.assertAlmostEqual(offset, 0.0, delta=0.05)
+            self.assertAlmostEqual(gain, 0.0, delta=0.1)
+
+    def test_known_gain_in_each_format(self):
+        # +0.1 % of full scale is 1.024 LSB of the 10-bit code and 4.096 fine LSB
+        offset, gain = model_figures.transfer_errors(*transfer(0.001, 0.0, 1), 1)
+        self.assertAlmostEqual(gain, 1.024, delta=0.1)
+        offset, gain = model_figures.transfer_errors(*transfer(0.001, 0.0, 4), 4)
+        self.assertAlmostEqual(gain, 4.096, delta=0.1)
+        offset, gain = model_figures.transfer_errors(*transfer(-0.002, 0.0, 1), 1)
+        self.assertAlmostEqual(gain, -2.048, delta=0.1)
+
+    def test_known_offset_and_sign(self):
+        offset, gain = model_figures.transfer_errors(*transfer(0.0, 0.5, 1), 1)
+        self.assertAlmostEqual(offset, 0.5, delta=0.05)
+        offset, gain = model_figures.transfer_errors(*transfer(0.0, -0.5, 4), 4)
+        self.assertAlmostEqual(offset, -2.0, delta=0.05)
+        self.assertAlmostEqual(gain, 0.0, delta=0.1)
+
+    def test_garbled_input_fails(self):
+        volts, codes = transfer(0.0, 0.0, 1)
+        for arguments in ((volts[:2], codes[:2]), (volts, codes[:-1]), (numpy.zeros(5), numpy.arange(5))):
+            with self.assertRaises(model_figures.FigureError):
+                model_figures.transfer_errors(*arguments, 1)
+
+
+class OffsetErrors(unittest.TestCase):
+    def test_known_errors(self):
+        error, error_off = model_figures.offset_errors([[-1.648, -2.495, -2.467]])
+        self.assertAlmostEqual(error, 0.028, places=6)
+        self.assertAlmostEqual(error_off, 0.819, places=6)
+
+    def test_signs_do_not_cancel(self):
+        error, error_off = model_figures.offset_errors([[0.5, -0.1, 0.1]])
+        self.assertAlmostEqual(error, 0.2, places=6)
+        self.assertAlmostEqual(error_off, 0.4, places=6)
+
+    def test_garbled_record_fails(self):
+        for rows in ([], [[1.0, 2.0]], [[1.0, 2.0, 3.0]] * 2):
+            with self.assertRaises(model_figures.FigureError):
+                model_figures.offset_errors(rows)
+
+
 DESIGN = [0.99, 1.5, 3.0, 4.5, 8.99, 17.98, 35.97, 67.44, 128.88, 242.77]
 
 
@@ -160,28 +270,60 @@ class MarginsAndSettling(unittest.TestCase):
 
 
 class CommandLine(unittest.TestCase):
-    def run_on(self, files):
+    def run_on(self, files, offset=False):
         with tempfile.TemporaryDirectory() as folder:
             for name, text in files.items():
                 pathlib.Path(folder, name).write_text(text)
-            return subprocess.run([sys.executable, str(ROOT / "scripts/model_figures.py"), "--cycles", str(CYCLES), folder],
+            return subprocess.run([sys.executable, str(ROOT / "model/model_figures.py"), "--cycles", str(CYCLES),
+                                   "--background-pairs", "20480"] + ["--background-offset"] * offset + [folder],
                                   capture_output=True, text=True)
 
     def good_files(self):
         codes = sine(480.0, quantize=True)
+        fine = numpy.floor(4 * sine(480.0) + 0.5)
+        volts, ten_bit = transfer(0.0, 0.0, 1)
+        volts, fine_codes = transfer(0.0, 0.0, 4)
+        weights = " ".join(str(round(ARRAY[k] * 1024)) for k in range(3, 10))
         return {
             "sine.txt": "".join(f"{int(code)} {code + 0.1:.4f}\n" for code in codes),
+            "sine_fine.txt": "".join(f"{int(code)}\n" for code in fine),
+            "dc.txt": "".join(f"{v:.7f} {int(a)} {int(b)}\n" for v, a, b in zip(volts, ten_bit, fine_codes)),
             "learned.txt": "".join(f"{k} {round(w * 1024)}\n" for k, w in ARRAY.items()),
             "array.txt": "".join(f"{k} {w}\n" for k, w in ARRAY.items()),
-            "trajectory.txt": "".join(f"{pair} " + " ".join(str(round(ARRAY[k] * 1024)) for k in range(3, 10)) + "\n"
-                                      for pair in range(5000)),
+            "trajectory.txt": "".join(f"{pair} {weights}\n" for pair in range(5000)),
+            "background_trajectory.txt": "".join(f"{pair} {weights}\n" for pair in range(1, 20481)),
+            "background_sine.txt": "".join(f"{int(code)}\n" for code in codes),
         }
 
     def test_figures_printed(self):
         done = self.run_on(self.good_files())
         self.assertEqual(done.returncode, 0, done.stderr)
-        for name in ("enob_bits", "enob_sum_bits", "learn_error_lsb", "converge_pairs"):
+        for name in ("enob_bits", "enob_sum_bits", "enob_fine_bits", "offset_error_lsb", "gain_error_lsb",
+                     "offset_error_fine_lsb", "gain_error_fine_lsb", "learn_error_lsb", "converge_pairs",
+                     "background_converge_pairs", "background_enob_bits"):
             self.assertIn(f"{name} = ", done.stdout)
+        self.assertNotIn("background_offset", done.stdout)
+        self.assertIn("background_converge_pairs = 1\n", done.stdout)
+
+    def test_background_offset_when_asked(self):
+        files = self.good_files()
+        files["background_offset.txt"] = "-1.648 -2.495 -2.467\n"
+        done = self.run_on(files, offset=True)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertIn("background_offset_error_lsb = 0.0280\n", done.stdout)
+        self.assertIn("background_offset_off_error_lsb = 0.8190\n", done.stdout)
+
+    def test_background_offset_asked_but_missing_fails(self):
+        done = self.run_on(self.good_files(), offset=True)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("background_offset_error_lsb", done.stdout)
+
+    def test_empty_background_record_reads_unconverged(self):
+        files = self.good_files()
+        files["background_trajectory.txt"] = ""
+        done = self.run_on(files)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertIn("background_converge_pairs = 20481\n", done.stdout)
 
     def test_missing_file_fails(self):
         files = self.good_files()

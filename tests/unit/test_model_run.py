@@ -1,4 +1,4 @@
-"""Short tests of scripts/model_run.py and the deck pieces of scripts/calibrated_bench.py."""
+"""Short tests of model/model_run.py and the deck pieces of scripts/calibrated_bench.py."""
 
 import pathlib
 import sys
@@ -7,6 +7,7 @@ import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "model"))
 
 import calibrated_bench  # noqa: E402
 import model_run  # noqa: E402
@@ -47,6 +48,31 @@ class AppliedNoise(unittest.TestCase):
             try:
                 with self.assertRaises(model_run.ModelError):
                     model_run.run_model(folder, 27, 1)
+            finally:
+                model_run.BINARY = original
+
+
+class SampledNoise(unittest.TestCase):
+    def test_known_line(self):
+        log = "model: kT/C 0.02261 LSB rms, comparator noise 0.1100 LSB rms, offset -0.066 LSB\n"
+        self.assertEqual(model_run.sampled_noise(log), 0.02261)
+
+    def test_missing_or_doubled_report_fails(self):
+        for log in ("", "model: kT/C 0.02 LSB rms\n" * 2, "model: kT/C x LSB rms\n"):
+            with self.assertRaises(model_run.ModelError):
+                model_run.sampled_noise(log)
+
+
+class SecondOffset(unittest.TestCase):
+    def test_missing_second_offset_fails(self):
+        # the background offset run needs the offset at the other temperature, and stops without it
+        with tempfile.TemporaryDirectory() as folder:
+            pathlib.Path(folder, "blocks.txt").write_text("offset_lsb -0.066\nnoise_lsb 0.11\n")
+            original = model_run.BINARY
+            model_run.BINARY = pathlib.Path(folder) / "blocks.txt"
+            try:
+                with self.assertRaisesRegex(model_run.ModelError, "offset_second_lsb"):
+                    model_run.run_model(folder, 27, 1, offset_second=True)
             finally:
                 model_run.BINARY = original
 

@@ -8,6 +8,10 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 BINARY = ROOT / "build/model/model_bench"
 NOISE_TOLERANCE = 0.05
 
+# Background pairs recorded: past the 20,000 that the convergence row allows, so that a run that
+# has not converged by then reads above it
+BACKGROUND_PAIRS = 20480
+
 
 class ModelError(Exception):
     pass
@@ -37,6 +41,14 @@ def applied_noise(log):
     return float(found[0][0])
 
 
+def sampled_noise(log):
+    """The kT/C noise in LSB rms that the model samples with, from its log."""
+    found = re.findall(r"model: kT/C ([0-9.eE+-]+) LSB rms", log)
+    if len(found) != 1:
+        raise ModelError("the model did not report its kT/C noise")
+    return float(found[0])
+
+
 def calibration_failed(log):
     """cal_fail after the power-up calibration, as the model bench reports it."""
     found = re.findall(r"model: cal_fail ([01]) after the power-up calibration", log)
@@ -45,15 +57,21 @@ def calibration_failed(log):
     return int(found[0])
 
 
-def run_model(folder, temperature, seed, levels=None):
-    """Runs the model in folder and returns its log. The noise it applied must be the .noise figure within 5 %."""
+def run_model(folder, temperature, seed, levels=None, offset_second=False):
+    """Runs the model in folder and returns its log. The noise it applied must be the .noise figure within 5 %.
+    With offset_second, the background's offset is followed to offset_second_lsb of blocks.txt."""
     folder = pathlib.Path(folder)
     if not BINARY.is_file():
         raise ModelError(f"{BINARY} is not built (make model)")
     blocks = read_blocks(folder / "blocks.txt")
-    command = [str(BINARY), "+blocks=blocks.txt", f"+temp={temperature}", f"+seed={seed}"]
+    command = [str(BINARY), "+blocks=blocks.txt", f"+temp={temperature}", f"+seed={seed}",
+               f"+background_pairs={BACKGROUND_PAIRS}"]
     if levels is not None:
         command.append(f"+levels={levels}")
+    if offset_second:
+        if "offset_second_lsb" not in blocks:
+            raise ModelError("blocks.txt has no offset_second_lsb for the background offset run")
+        command.append(f"+offset_second={blocks['offset_second_lsb']:.10g}")
     (folder / "model.args").write_text(" ".join(command[1:]) + "\n")
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr

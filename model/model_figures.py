@@ -9,14 +9,16 @@ import numpy
 
 WEIGHT_SCALE = 1024.0           # the logic's weights hold 10 fraction bits
 LEARNED_WEIGHTS = range(3, 10)  # W_0 .. W_2 keep their design values
+LSB_VOLTS = 2.4 / 1024
+FINE_STEPS = 4                  # fine codes to an LSB
 
 
 class FigureError(Exception):
     pass
 
 
-def read_rows(path, columns, kind=float):
-    """Whitespace-separated rows of exactly `columns` numbers."""
+def read_rows(path, columns, kind=float, empty=False):
+    """Whitespace-separated rows of exactly `columns` numbers. An empty file is an error unless empty is set."""
     rows = []
     try:
         with open(path) as handle:
@@ -32,7 +34,7 @@ def read_rows(path, columns, kind=float):
                     raise FigureError(f"{path}:{number}: not a number: {line.strip()}")
     except OSError as error:
         raise FigureError(f"cannot read {path}: {error}")
-    if not rows:
+    if not rows and not empty:
         raise FigureError(f"{path} is empty")
     return rows
 
@@ -71,6 +73,65 @@ def converge_pairs(trajectory, window=4096, tolerance=0.25):
     return int(pairs[numpy.nonzero(outside)[0][-1]] + 1)
 
 
+def array_targets(array):
+    """The array's own weights of capacitors 3 to 9, scaled to a sum of 512 LSB."""
+    missing = [k for k in range(10) if k not in array]
+    if missing:
+        raise FigureError(f"weights missing for capacitors {missing}")
+    total = sum(array[k] for k in range(10))
+    return numpy.array([512.0 * array[k] / total for k in LEARNED_WEIGHTS])
+
+
+def background_converge_pairs(trajectory, array, record, tolerance=0.25):
+    """Background pairs after which every learned weight stays within `tolerance` LSB of the array's own.
+
+    trajectory holds a row as each pair is counted: the count, then W_3 .. W_9 in LSB. A record
+    that ends short of `record` pairs, or with a weight still outside, has not converged, which
+    reads as record + 1.
+    """
+    rows = numpy.asarray(trajectory, dtype=float)
+    if rows.size == 0:
+        return record + 1
+    if rows.ndim != 2 or rows.shape[1] != 1 + len(LEARNED_WEIGHTS):
+        raise FigureError(f"a background record of shape {rows.shape} is not a count and seven weights a row")
+    pairs = rows[:, 0]
+    if pairs[0] < 1 or numpy.any(numpy.diff(pairs) != 1):
+        raise FigureError("the background record skips or repeats a pair")
+    if pairs[-1] < record:
+        return record + 1
+    outside = numpy.any(numpy.abs(rows[:, 1:] - array_targets(array)) > tolerance, axis=1)
+    if not outside.any():
+        return int(pairs[0])
+    last = numpy.nonzero(outside)[0][-1]
+    return record + 1 if last == len(rows) - 1 else int(pairs[last + 1])
+
+
+def transfer_errors(volts, codes, steps):
+    """Offset and gain error of a result format with `steps` codes to an LSB, in its own codes.
+
+    A straight line is fitted to the codes against steps (input / LSB + 512), the mean code of an
+    ideal converter that rounds. The offset error is the line's departure at mid-scale, and the
+    gain error its slope's departure times the format's full scale of 1,024 steps codes.
+    """
+    volts = numpy.asarray(volts, dtype=float)
+    codes = numpy.asarray(codes, dtype=float)
+    if volts.ndim != 1 or volts.shape != codes.shape or len(volts) < 3 or numpy.ptp(volts) <= 0:
+        raise FigureError("a transfer fit needs three or more levels, each with its code")
+    ideal = steps * volts / LSB_VOLTS
+    slope, intercept = numpy.polyfit(ideal, codes - 512 * steps, 1)
+    return intercept, (slope - 1) * 1024 * steps
+
+
+def offset_errors(rows):
+    """(background, background off): the offset register against the foreground's mean at the
+    second temperature, in LSB, from the one row (register at the switch, register after the
+    background frames, foreground mean)."""
+    if len(rows) != 1 or len(rows[0]) != 3:
+        raise FigureError("the background offset record is not one row of three values")
+    before, after, target = rows[0]
+    return abs(after - target), abs(before - target)
+
+
 def learn_error(learned, array):
     """Worst learned weight against the array's own, scaled to a sum of 512 LSB.
 
@@ -107,19 +168,39 @@ def settle_ratio(weights, unsettled):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cycles", type=int, required=True, help="sine cycles in the record")
+    parser.add_argument("--background-pairs", type=int, required=True, help="background pairs the record asked for")
+    parser.add_argument("--background-offset", action="store_true",
+                        help="the run followed the offset to the second temperature, so its figures are due")
     parser.add_argument("folder", help="the run folder")
     arguments = parser.parse_args(argv)
     folder = arguments.folder
     try:
         sine = read_rows(f"{folder}/sine.txt", 2)
+        fine = read_rows(f"{folder}/sine_fine.txt", 1)
+        levels = numpy.asarray(read_rows(f"{folder}/dc.txt", 3))
         learned = {int(a): b for a, b in read_rows(f"{folder}/learned.txt", 2, int)}
         array = {int(k): w for k, w in read_rows(f"{folder}/array.txt", 2)}
         trajectory = numpy.asarray(read_rows(f"{folder}/trajectory.txt", 8, int), dtype=float)
         trajectory[:, 1:] /= WEIGHT_SCALE
+        background = numpy.asarray(read_rows(f"{folder}/background_trajectory.txt", 8, int, empty=True),
+                                   dtype=float).reshape(-1, 8)
+        background[:, 1:] /= WEIGHT_SCALE
+        background_sine = read_rows(f"{folder}/background_sine.txt", 1)
         print(f"enob_bits = {enob([row[0] for row in sine], arguments.cycles):.4f}")
         print(f"enob_sum_bits = {enob([row[1] for row in sine], arguments.cycles):.4f}")
+        print(f"enob_fine_bits = {enob([row[0] for row in fine], arguments.cycles):.4f}")
+        for name, column, steps in (("", 1, 1), ("_fine", 2, FINE_STEPS)):
+            offset, gain = transfer_errors(levels[:, 0], levels[:, column], steps)
+            print(f"offset_error{name}_lsb = {offset:.4f}")
+            print(f"gain_error{name}_lsb = {gain:.4f}")
         print(f"learn_error_lsb = {learn_error(learned, array):.4f}")
         print(f"converge_pairs = {converge_pairs(trajectory)}")
+        print(f"background_converge_pairs = {background_converge_pairs(background, array, arguments.background_pairs)}")
+        print(f"background_enob_bits = {enob([row[0] for row in background_sine], arguments.cycles):.4f}")
+        if arguments.background_offset:
+            error, error_off = offset_errors(read_rows(f"{folder}/background_offset.txt", 3))
+            print(f"background_offset_error_lsb = {error:.4f}")
+            print(f"background_offset_off_error_lsb = {error_off:.4f}")
     except FigureError as error:
         print(f"model_figures: {error}", file=sys.stderr)
         return 1

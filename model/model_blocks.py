@@ -1,20 +1,33 @@
 #!/usr/bin/env python3
 """Block runs behind the real-number model, at the corner and mismatch draw that signoff sets.
 
-blocks.txt holds one 'name value' a line:
+blocks.txt holds one 'name value' a line. From the core deck, the analog top at the top level:
 
     w0 .. w9        differential weight of capacitor k in LSB, 512 (a_pk + a_nk) / sum_j (a_pj + a_nj),
                     the settled charge ratio of both arrays through the real drivers
     wp0 .. wp9      the same for the p side alone, and wn0 .. wn9 for the n side (each side sums to 512)
     u0 .. u9        part of capacitor k's step still unsettled at the next decision in LSB, positive
-                    where the top plates lag the step
+                    where the top plates lag the step. It is the unsettled fraction of the step times
+                    the design weight of capacitor k, not the drawn one.
     tau_0p3, tau_0p9, tau_1p5
                     track time constant in ns of the whole array with both inputs at 0.3, 0.9 and 1.5 V
+    csample_ff      sampling capacitance of one side in fF, the array from its top plate
+
+From the noise and offset benches:
+
     noise_lsb       comparator input-referred noise in LSB rms, a .noise estimate
     offset_lsb      comparator input offset in LSB: the comparator input v(inp) - v(inn) at which its
                     decision flips, deciding high above it. In the core inp is top_n, so a positive
                     offset calls for top_n above top_p.
-    csample_ff      sampling capacitance of one side in fF, the array from its top plate
+    atten           the top plate's attenuation from the bottom plates, the offset bench's .ac run
+    offset_second_lsb
+                    offset_lsb again at the other end of the temperature range, where it is asked for
+
+ngspice draws the mismatch of each device in the order of the netlist. The core deck keeps the
+weights bench's order, so its array is the weights bench's array at the same seed. The noise and
+offset benches place their instances in another order, so their comparator and bias are other
+draws of the same statistics, not the devices of the core deck. Each bench is the same draw at
+both of its temperatures.
 
 Every value comes from a simulation of this point. A run that fails, a figure that is missing or
 unreadable, or a weight set that does not sum to 512 raises BlockRunError, and the command exits 1.
@@ -168,9 +181,9 @@ class Point:
                 raise BlockRunError(f"{path} is missing")
         self.environment = dict(environment, OMP_NUM_THREADS="1")
 
-    def deck(self, name, title, body):
-        """Writes NAME.sp: title, the corner's header, the cells, the kit cells it uses, the body."""
-        text = (f"* {title}\n.include {self.header}\n.include {self.netlist}\n\n"
+    def deck(self, name, title, body, header=None):
+        """Writes NAME.sp: title, the corner's header (or another), the cells, the kit cells it uses, the body."""
+        text = (f"* {title}\n.include {header or self.header}\n.include {self.netlist}\n\n"
                 + kit_cells(body, self.library) + body)
         if not re.search(r"^\.end\s*$", text, re.MULTILINE):
             text += ".end\n"
@@ -215,20 +228,39 @@ def core_runs(point):
     return blocks, extra
 
 
-def bench_run(point, name, bench, figure):
+def bench_run(point, name, bench, figures, header=None):
     body = without_cell_includes(bench.read_text())
     title = bench.read_text().splitlines()[0].lstrip("* ")
-    return read_figures(point.run(point.deck(name, title, body)), [figure])[figure]
+    return read_figures(point.run(point.deck(name, title, body, header)), figures)
 
 
-def run_blocks(environment):
-    """Runs every deck of one point, writes blocks.txt and returns (blocks, other figures)."""
+def header_at(text, temperature):
+    """A corner's header with its one .temp line set to another temperature."""
+    lines = text.splitlines()
+    found = [number for number, line in enumerate(lines) if re.match(r"\s*\.temp\b", line, re.IGNORECASE)]
+    if len(found) != 1:
+        raise BlockRunError(f"the header has {len(found)} .temp lines, not 1")
+    lines[found[0]] = f".temp {temperature:g}"
+    return "\n".join(lines) + "\n"
+
+
+def run_blocks(environment, second_temperature=None):
+    """Runs every deck of one point, writes blocks.txt and returns (blocks, other figures). With
+    second_temperature the offset bench runs again at that temperature, on the same draw."""
     point = Point(environment)
     blocks, extra = core_runs(point)
-    blocks["noise_lsb"] = bench_run(point, "noise", NOISE, "noise_lsb")
-    blocks["offset_lsb"] = bench_run(point, "offset", OFFSET, "offset_lsb")
+    blocks["noise_lsb"] = bench_run(point, "noise", NOISE, ["noise_lsb"])["noise_lsb"]
+    offset = bench_run(point, "offset", OFFSET, ["offset_lsb", "atten"])
+    blocks["offset_lsb"] = offset["offset_lsb"]
+    blocks["atten"] = offset["atten"]
     if blocks["noise_lsb"] <= 0:
         raise BlockRunError(f"noise_lsb of {blocks['noise_lsb']} is not a noise")
+    if not 0 < blocks["atten"] <= 1:
+        raise BlockRunError(f"atten of {blocks['atten']} is not a capacitive divider")
+    if second_temperature is not None:
+        header = point.folder / "header_second.spice"
+        header.write_text(header_at(point.header.read_text(), second_temperature))
+        blocks["offset_second_lsb"] = bench_run(point, "offset_second", OFFSET, ["offset_lsb"], header)["offset_lsb"]
     text = "".join(f"{name} {value:.10g}\n" for name, value in blocks.items())
     (point.folder / "blocks.txt").write_text(text)
     return blocks, extra

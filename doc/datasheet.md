@@ -2,9 +2,11 @@
 
 lestra-sar is a fully differential 10-bit, 1 MS/s successive-approximation ADC hard macro for SKY130
 mixed-signal microcontrollers. The input is sampled on the bottom plates of two sub-radix-2 capacitor arrays,
-and eleven decisions a sample give ten bits, the eleventh being redundant. At power-up a foreground LMS engine
-learns the weight of every capacitor from pairs of conversions on the array itself, with no extra DAC and no
-input signal, and then measures the comparator's offset. No factory trim is needed.
+and eleven decisions a sample give ten bits, the eleventh being redundant. An LMS engine learns the weight of every
+capacitor from pairs of conversions on the array itself, with no extra DAC and no input signal: in foreground at
+power-up, and in background in the frames that no conversion needs, where it also follows the comparator's offset
+over temperature. Conversions run back to back or one per start pulse from a timer, and the result comes as a
+10-bit code or as a 12-bit fine code. No factory trim is needed.
 
 ## Ports
 
@@ -16,11 +18,12 @@ input signal, and then measures the comparator's offset. No factory trim is need
 | vddd, vssd | supply | Logic supply, 1.62 V to 1.98 V |
 | clk | in | Conversion clock, 16 MHz |
 | rst_n | in | Asynchronous reset, active low |
-| en | in | Enable. The bias starts, the logic waits 2 us, calibrates as the count registers say, then converts back to back. |
-| cal_req | in | Run the calibration again, from the next frame boundary |
-| data[9:0], valid | out | Output code and its one-cycle strobe, once a microsecond |
-| cal_busy, cal_fail | out | Calibration running, and a learned value or the offset out of range after it |
-| reg_we, reg_addr[3:0], reg_wdata[19:0], reg_rdata[19:0] | in, out | Register port, synchronous to clk |
+| en | in | Enable. The bias starts, the logic waits 2 us, calibrates as the count registers say, then converts. |
+| start | in | Start of one conversion in triggered mode, a pulse of one clock cycle |
+| cal_req | in | Run the foreground calibration again, from the end of the current frame |
+| data[11:0], valid | out | Result and its one-cycle strobe |
+| cal_busy, cal_fail | out | Foreground calibration running, and a learned value or the offset out of range |
+| reg_we, reg_addr[4:0], reg_wdata[19:0], reg_rdata[19:0] | in, out | Register port, synchronous to clk |
 
 ## Operating range
 
@@ -28,7 +31,7 @@ input signal, and then measures the comparator's offset. No factory trim is need
 |---|---|
 | Analog and logic supplies | 1.62 V to 1.98 V |
 | Temperature | -40 C to 125 C |
-| Clock | 16 MHz, 1 MS/s |
+| Clock | 16 MHz, up to 1 MS/s |
 | Input | 2.4 V differential full scale (LSB = 2.34375 mV), common mode 0.9 V +/- 0.1 V |
 | Reference source impedance | 50 Ohm on each reference, as in every bench |
 | Input source impedance | 1 kOhm on each input, as in every bench |
@@ -39,47 +42,92 @@ A conversion is a frame of 16 clock cycles. The input is tracked for four cycles
 that starts cycle 4, when tsw falls. The bottom plates then go to vcm, and eleven decisions follow, one a cycle.
 The comparator decides while clk is high, and the logic takes its output at the falling edge and switches the
 next capacitor, which settles in the low half of the cycle. The code is ready at the end of the frame, and valid
-is high for the first cycle of the next one.
+is high for the first cycle after it.
 
 | Cycles | Activity |
 |---|---|
 | 0 to 3 | Bottom plates track the input, top plates held at vcm (250 ns) |
 | 4 | Sampling at the rising edge, bottom plates to vcm at the falling edge |
 | 5 to 15 | Decisions d_9 to d_0, then the redundant d_h |
-| next 0 | valid high for one cycle, data holds the code until the next valid |
+| next 0 | valid high for one cycle, data holds the result until the next valid |
 
-The code is round(512 + d_9 W_9 + ... + d_0 W_0 + d_h W_h - offset), clamped to 0 and 1023, where each decision
-d is +1 or -1, W_k is the learned weight of capacitor k and W_h = W_0 / 2. For example, an input of +300 LSB
-(0.703 V differential) on the design weights gives the decisions +1, +1, -1, -1, +1, +1, +1, +1, -1, -1 and
-d_h = -1, and the code 812.
+With D = d_9 W_9 + ... + d_0 W_0 + d_h W_h, where each decision d is +1 or -1, W_k is the learned weight of
+capacitor k and W_h = W_0 / 2, the 10-bit code is round(512 + D - offset), clamped to 0 and 1023, and sits in
+data[9:0] with data[11:10] at zero. The fine code is round(4 (512 + D - offset)), clamped to 0 and 4095, in
+data[11:0]. Each rounding is taken after its own half step (512.5 LSB for the code, 512.125 LSB for the fine code).
+For example, an input of +300 LSB (0.703 V differential) on the design weights gives the decisions +1, +1, -1,
+-1, +1, +1, +1, +1, -1, -1 and d_h = -1, the code 812 and the fine code 3247. The fine code keeps the two bits
+that the 10-bit code's second rounding throws away, and with them most of its gain error.
 
-After en rises, the logic waits 32 cycles for the bias. With both calibration counts at zero the first
-conversion starts there. Otherwise the calibration takes 2P + O + 3 frames for P pairs and O offset conversions,
-and the first conversion follows it. If en falls inside a frame, the logic returns to idle at once, and the whole
-sequence restarts when en rises again.
+After en rises, the logic waits 32 cycles for the bias. With both calibration counts at zero the first frame
+starts there. Otherwise the foreground calibration takes 2P + O + 3 frames for P pairs and O offset conversions
+first. If en falls inside a frame, the logic returns to idle at once, and the whole sequence restarts when en
+rises again.
+
+### Continuous and triggered modes
+
+In continuous mode (the reset state) every frame is a conversion, and valid comes once a microsecond. With the
+background calibration on and a steal setting s of 1 to 7, one frame in 2^(3+s) is a calibration frame with no
+valid, so one sample is missing from the 1 us grid and the others keep their instants.
+
+In triggered mode a conversion starts for each start pulse, and the input is sampled (tsw falls) exactly 5 cycles
+after the rising edge that saw start. Between conversions the logic runs background calibration frames, or waits
+if the background is off. A calibration frame with more than its last cycle to go is dropped at once and run
+again later. One whose last cycle has begun finishes, and the conversion starts at its end. A start that comes
+during a conversion is held and served when that conversion ends, and a further one sets the overrun status bit
+and is lost, as is a start during the bias wait or a foreground calibration. The rate stays at most 1 MS/s. At
+500 kS/s (a start every 32 cycles) every other frame is free for the calibration.
+
+A start seen at edge E in cycle 7 of a calibration frame:
+
+```
+edge     E-1    E      E+1    E+2    E+3    E+4    E+5    E+6    ...    E+17   E+18
+         |      |      |      |      |      |      |      |             |      |
+start    -------_______________________________________________________________
+frame     cal 7  gap    conv 0 conv 1 conv 2 conv 3 conv 4        conv15 next
+tsw      ______________----------------------------____________________________
+valid    _______________________________________________________________-------
+```
+
+The calibration frame is dropped at E, a one-cycle gap follows, the conversion frame starts at E+1, tsw falls at
+E+5, and valid is high from E+17.
 
 ## Registers
 
-Every register is 20 bits. Weights and the stimulus step are in LSB with 10 fraction bits, and the offset is the
-same format in two's complement.
+Every register is 20 bits on the port. Weights and the stimulus step are in LSB with 10 fraction bits, and the
+offset is the same format in two's complement. Each register holds only the bits its value needs: the bits above
+them read as zero (sign bits for the offset and register 15) and are dropped on a write.
 
-| Address | Register | Access | Reset |
-|---|---|---|---|
-| 0 to 9 | W_0 to W_9, the capacitor weights | read, write | design weights (1013, 1535, 3069, 4604, 9207, 18414, 36829, 69054, 131970, 248593) |
-| 10 | delta, the stimulus step | read, write | 36829 (2 W_5) |
-| 11 | offset | read, write | 0 |
-| 12 | calibration pairs, 0 skips the pairs | read, write | 16384 |
-| 13 | offset conversions, 0 skips the offset | read, write | 256 |
-| 14 | status | read | 0 |
-| 15 | D1 - D2 of the last calibration pair | read | 0 |
+| Address | Register | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0 to 2 | W_0 to W_2, the three smallest weights, not learned | read | | 1013, 1535, 3069 |
+| 3 to 9 | W_3 to W_9, the learned weights | read, write | 13 to 19 | 4604, 9207, 18414, 36829, 69054, 131970, 248593 |
+| 10 | delta, the stimulus step | read, write | 16 | 36829 (2 W_5) |
+| 11 | offset | read, write | 16, signed (+/-32 LSB) | 0 |
+| 12 | foreground pairs, 0 skips the pairs | read, write | 17 | 16384 |
+| 13 | foreground offset conversions, 0 skips the offset | read, write | a power of two up to 1024; a write keeps its highest set bit | 256 |
+| 14 | status | read; a write clears overrun | 13 | 0 |
+| 15 | D1 - D2 of the last calibration pair | read | 17, signed | 0 |
+| 16 | control | read, write | 8 | 0 |
+| 17 | background pairs completed since the background last restarted, wrapping | read | 16 | 0 |
 
 | Status bit | Meaning |
 |---|---|
 | 0 | cal_busy |
 | 1 | cal_fail |
-| 2 to 8 | W_3 to W_9 ended more than 25 % from its design value |
-| 9 | delta ended more than 25 % from 2 W_5 |
-| 10 | the offset ended beyond +/- 16 LSB, which a comparator that never decides also gives |
+| 2 to 8 | W_3 to W_9 more than 25 % from its design value |
+| 9 | delta more than 25 % from 2 W_5 |
+| 10 | the offset beyond +/- 16 LSB, which a comparator that never decides also gives |
+| 11 | overrun: a start was lost |
+| 12 | the background calibration is running |
+
+| Control bits | Meaning |
+|---|---|
+| 0 | triggered mode |
+| 1 | background calibration on |
+| 4:2 | steal setting s in continuous mode (one frame in 2^(3+s); 0 steals none) |
+| 5 | fine format |
+| 7:6 | background step b, the held step 2^-(8+b) LSB |
 
 A write takes effect at the next clock edge and wins over the engine in the same cycle.
 
@@ -89,19 +137,40 @@ In each calibration pair the top plates sample vcm while the bottom plates hold 
 conversion that follows is a normal one. The second conversion of the pair uses the same code with capacitor 5
 flipped. The difference of the two weighted sums, less the stimulus step delta, is the error, and its sign moves
 W_3 to W_8 and delta by one step each pair. W_9 is kept at 512 LSB less the other nine, and W_0 to W_2 keep their
-design values. The step is 2^-6 LSB for the first 4,096 pairs, 2^-8 LSB to pair 8,191 and 2^-10 LSB after.
+design values.
+
+### Foreground
 
 The power-up calibration runs 16,384 pairs (33 ms) and then 256 conversions with every bottom plate on vcm, whose
-mean is the offset. cal_busy is high for the whole calibration, and no code is given during it. cal_fail is set
-if a learned value or the offset is out of its range, and the status register says which.
+mean is the offset. The step is 2^-6 LSB for the first 4,096 pairs, 2^-8 LSB to pair 8,191 and 2^-10 LSB after.
+cal_busy is high for the whole calibration, and no code is given during it. cal_fail is set if a learned value or
+the offset is out of its range, and the status register says which.
+
+### Background
+
+With the background on, the same pairs run in the frames that no conversion needs: every free frame in triggered
+mode, and one frame in 2^(3+s) in continuous mode. A calibration frame samples vcm on the top plates and holds its
+own code on the bottom plates, so it depends on nothing before it. The two frames of a pair need not be adjacent,
+and only a completed pair moves the weights, in the frame after its second conversion, so a conversion never mixes
+two weight sets. Every eighth calibration frame is an offset frame, which moves the offset register by a 64th of
+its distance to that frame's zero-input sum, so the offset follows the comparator over temperature.
+
+The step follows the foreground's schedule counted in background pairs (2^-6 LSB to pair 4,095, 2^-8 LSB to 8,191),
+then holds 2^-(8+b) LSB. en, cal_req and a write to registers 3 to 10 restart the schedule, drop a half-finished
+pair, and make W_9 512 LSB less the others again, so restored weights that do not sum to 512 are mended. Once the
+schedule reaches its held step, a weight or delta that leaves its 25 % range, or an offset beyond 16 LSB at any
+time, sets cal_fail and the status bit and stops the background until cal_req or a register write.
+
+So the macro can convert from the first frame after the bias wait, with the design or saved weights, and learn
+while it converts, with no 33 ms pause.
 
 ### Saving and restoring the weights
 
-The learned registers 0 to 11 can be read after cal_busy falls and stored by the microcontroller. To restore
-them, write both counts (registers 12 and 13) to zero before en rises, then write registers 0 to 11. A write
-during the 2 us wait after en lands before the first conversion, and written weights are used by the very next
-conversion. The transistor benches of this macro run in exactly this way, since a 33 ms calibration cannot be
-simulated on transistors.
+The learned registers 3 to 11 can be read after cal_busy falls, or at any time with the background off, and stored
+by the microcontroller. To restore them, write both counts (registers 12 and 13) to zero before en rises, then
+write registers 3 to 11. A write during the 2 us wait after en lands before the first conversion, and written
+weights are used by the very next conversion. The transistor benches of this macro run in exactly this way, since
+a 33 ms calibration cannot be simulated on transistors.
 
 ## Results
 
