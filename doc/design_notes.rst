@@ -289,12 +289,30 @@ Unknowns in the routed netlist's simulation
 
 The clock tree took half the logic's power
    The stock tree used clkbuf_16 and three buffers under every clock gate, and added dummy loads: 208 of 429 uW at tt
-   (flow bench). The flow now builds the tree on clk alone from clkbuf_2 and clkbuf_4, and each gate drives its
-   registers directly.
+   (flow bench, scratch run). The flow now builds the tree on clk alone from clkbuf_2 and clkbuf_4, and each gate
+   drives its registers directly.
 
-Buffers on every slow net
-   With the logic spread at 30 % utilisation, repair inserted 208 buffers in global placement to fix slew and
-   capacitance on long wires, and they took 58 of 268 uW. The core is now 50 % utilised.
+The logic's power and size rows are still missed
+   Each step below is one flow run (flow/run.sh into a scratch folder, power at tt converting back to back), and
+   the last row is the CI run:
+
+   =====================================================================  =======  ======
+   Change                                                                 Power    Cells
+   =====================================================================  =======  ======
+   Clock gates on every register group, registers sized to their values   429 uW   3,742
+   A clock tree of clkbuf_2 and clkbuf_4 with no dummy loads              315 uW   3,887
+   The tree on clk alone, speed mapping, every datapath register reset    268 uW   3,333
+   A plate gate on the inverted clock, buf_2 port buffers, 50 % density   275 uW   3,405
+   Placement without timing-driven rebuffering, no insertion delay        278 uW   3,499
+   Back to 30 % and timing-driven placement, with the plate gate (CI)     282 uW   3,474
+   =====================================================================  =======  ======
+
+   The first two runs' activity still had the unknowns of the unreset datapath registers, so their power is
+   approximate. The runs differ by about 5 % from placement alone. In the CI run's routed netlist, 452 buffers take 70 uW, the
+   flip-flops 64 uW and the clock buffers and gates 54 uW (OpenROAD's power of each instance). Global placement's
+   repair added about 190 buffers for slew and capacitance on long wires, and a denser core did not remove them. A
+   smaller datapath is the next step: the accumulator is 31 bits for the foreground's offset sum, where conversions
+   need 23 (about 160 cells in synthesis), and the register read mux is about 200.
 
 Icarus has no unpacked array parameters
    The weights' widths were a localparam array, which Icarus rejects. They are a function now.
@@ -316,3 +334,36 @@ A project path through sim_args
    ngspice lowers the case of a sim_args entry and evaluates NAME=VALUE as an expression, so the triggered run's
    register file could not be passed by path. The shim is built with the project's root and takes a path
    relative to it after a colon.
+
+Run time
+--------
+
+The CI run of commit 5817bd2 (``bash .ci/run`` on a clean clone, 8 cores) took 47.5 minutes: 6.5 minutes of tests,
+builds and the comparator's configuration, 36.2 minutes for the main run of signoff/sar.toml, and 4.0 minutes for
+its seven faults side by side, the longest being dropped_frame_kept and lms_sign_reversed_logic_bench (the logic
+bench, 238 s). The aim is 30 minutes for the main run and the longest fault, so this stands in signoff/pending.
+
+signoff starts the specification's rows first and the configuration's own rows after them. The 31 model points
+(2.3 minutes each on average, 3.7 at most) belong to the specification's rows, so the crossing at ff_hot and
+1.62 V, the triggered run and the flow, whose rows are our own, all started 29 minutes into the main run.
+
+The ten longest runs of that CI run, each run's own elapsed time with eight sharing the machine:
+
+==============================  ==========  ================
+Run                             Elapsed     Started at
+==============================  ==========  ================
+calibrated, tt                  26.8 min    9.0 min
+convert, tt                     23.4 min    7.4 min
+convert_short, ss_cold          16.3 min    8.6 min
+convert_short, tt               15.5 min    7.9 min
+flow (four threads)             14.6 min    28.9 min
+convert_short, ff_hot, 1.62 V   14.5 min    29.0 min
+convert_short, ff_hot           14.3 min    8.7 min
+triggered, tt                   12.5 min    29.4 min
+track, ff_hot, 1.62 V           5.2 min     30.9 min
+track, ff_hot                   4.4 min     7.3 min
+==============================  ==========  ================
+
+The start times count from the start of .ci/run. convert now runs its 16 levels with both
+calibration counts at zero, 19 us simulated against 24.2 us, since convert_short runs the calibration frames at
+every corner.

@@ -1,10 +1,6 @@
 `timescale 1ns / 1ps
 
-// Model bench: the converter learns its weights from a start written several LSB off the
-// array's own, converts a -0.5 dBFS sine and a set of DC levels in both result formats, learns
-// again for 65,536 pairs while its weights are recorded, and then starts once more with the
-// background calibration learning between triggered conversions. model/model_bench.py turns the
-// files it writes into figures.
+// Model bench, whose files model/model_bench.py turns into figures
 module model_bench;
 
   localparam real PERIOD = 62.5;

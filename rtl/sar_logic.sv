@@ -30,7 +30,7 @@ module sar_logic (
   output logic        bias_en
 );
 
-  // Design weights in LSB with 10 fraction bits; W_9 makes the ten sum to exactly 512 LSB
+  // Design weights, LSB with 10 fraction bits
   localparam logic [19:0] W0_DESIGN = 20'd1013;
   localparam logic [19:0] W1_DESIGN = 20'd1535;
   localparam logic [19:0] W2_DESIGN = 20'd3069;
@@ -58,7 +58,7 @@ module sar_logic (
   localparam logic signed [ACC_BITS-1:0] ZERO_ROUNDING = 31'sd32;    // half of the 1/64 step
   localparam logic signed [OFFSET_BITS-1:0] OFFSET_LIMIT = 16'sd16384;
 
-  // Operand indices: 0 to 9 are the capacitor weights
+  // Operand indices past the weights
   localparam logic [3:0] HALF_LSB = 4'd10;
   localparam logic [3:0] DELTA = 4'd11;
   localparam logic [3:0] OFFSET = 4'd12;
@@ -83,7 +83,7 @@ module sar_logic (
     endcase
   endfunction
 
-  // Register widths: each weight holds 1.25 times its design value
+  // Register widths
   function automatic logic [18:0] weight_mask(input int k);
     case (k)
       0, 1:    return 19'h007FF;
@@ -98,7 +98,7 @@ module sar_logic (
     endcase
   endfunction
 
-  // More than 25 % from the design value: 4 W > 5 W_design or 4 W < 3 W_design
+  // More than 25 % from design
   function automatic logic out_of_range(input logic [3:0] index, input logic [18:0] value);
     logic [21:0] high;
     logic [21:0] low;
@@ -119,7 +119,7 @@ module sar_logic (
     return value > OFFSET_LIMIT || value < -OFFSET_LIMIT;
   endfunction
 
-  // sign of g_k = (d1_k - d2_k) - (d1_9 - d2_9), with decisions held as 1 for +1
+  // Gradient sign
   function automatic logic signed [1:0] gradient_sign(input logic first_k, input logic second_k,
                                                       input logic first_9, input logic second_9);
     logic signed [2:0] g;
@@ -128,7 +128,7 @@ module sar_logic (
     return g > 0 ? 2'sd1 : g < 0 ? -2'sd1 : 2'sd0;
   endfunction
 
-  // A weight moved by a small signed step, held inside 0 .. mask
+  // Saturating weight step
   function automatic logic [18:0] stepped(input logic [18:0] value, input logic signed [8:0] step,
                                           input logic [18:0] mask);
     logic signed [20:0] sum;
@@ -226,11 +226,6 @@ module sar_logic (
   assign frame_end = en && frame != IDLE && cycle == 4'd15;
 
   // Starts
-  //
-  // A start in a free frame with more than its last cycle to go drops that frame at once and a
-  // one-cycle gap leads into the conversion; one in the last cycle lets the frame finish. Either
-  // way tsw falls 5 cycles after the edge that saw the start. A start during a conversion, or at
-  // the gap, is held for the end of that frame.
   logic start_seen;
   logic start_lost;
   logic start_cut;
@@ -249,8 +244,7 @@ module sar_logic (
   assign background_allowed = background && !background_frozen && (triggered || steal != '0);
   assign steal_due = (steal_count | ~10'((11'd1 << (4'd3 + 4'(steal))) - 11'd1)) == '1;
 
-  // The frame after a background frame is chosen at the edge that counts that frame, so the
-  // choice is made from the state that its end leaves, not from the state it began with
+  // Next background frame, from the state that the ending frame leaves
   logic       lead_after;
   logic       second_after;
   logic [2:0] slot_after;
@@ -279,7 +273,7 @@ module sar_logic (
     else
       background_next = BG_PAIR1;
 
-  // Frame after a conversion, a free frame or the end of the foreground
+  // Frame after a conversion or a free frame
   frame_t scheduled;
   always_comb begin
     if (triggered) begin
@@ -396,7 +390,7 @@ module sar_logic (
         overrun <= 1'b1;
     end
 
-  // Foreground pair index, then offset frame index
+  // Foreground pair and offset frame index
   logic count_clk;
   sar_clock_gate count_gate (.clk, .force_on(in_reset), .enable(frame_end), .gated_clk(count_clk));
 
@@ -415,7 +409,7 @@ module sar_logic (
   // cannot glitch
   assign trk = track_rise && track_hold;
 
-  // Comparator clock, gated while clk is low
+  // Comparator clock
   sar_clock_gate comparator_gate (
     .clk,
     .force_on(1'b0),
@@ -423,7 +417,7 @@ module sar_logic (
     .gated_clk(cmp_clk)
   );
 
-  // Falling edge: decisions and bottom plates
+  // Decisions and bottom plates
   logic       decision;
   logic [9:0] stimulus;
   logic [9:0] plate_code;
@@ -437,8 +431,7 @@ module sar_logic (
     else
       track_hold <= cycle != 4'd4;
 
-  // The plates and the decision take a gate on the inverted clock, open in converting frames
-  // and until the plates are back at vcm
+  // Plate clock gate on the inverted clock
   logic clk_inverted;
   logic plate_clk;
   assign clk_inverted = !clk;
@@ -475,10 +468,8 @@ module sar_logic (
       end
     end
 
-  // Work left over from the frame that just ended. After a pair's second frame the LMS step
-  // moves delta in cycle 0 of the next frame and each learned weight in the cycle in which
-  // that frame reads it, so the frame already adds the new value. After a background offset
-  // frame the offset step takes the accumulator in cycles 0 and 1, which no frame uses.
+  // Steps left from the last frame. The LMS step lands as the next frame reads each weight, and
+  // the offset step takes the accumulator in cycles 0 and 1, which no frame uses.
   logic       update_pending;
   logic [3:0] refresh_from;
   logic       refresh;
@@ -562,7 +553,7 @@ module sar_logic (
             if (count == '0)
               acc_op = LOAD;
           default: begin
-            // the offset of a conversion or offset frame, delta of a pair's second frame
+            // offset, or delta in a second frame
             acc_op = ADD;
             subtract = 1'b1;
           end
@@ -689,9 +680,9 @@ module sar_logic (
     else if (frame == CONVERT || free_frame)
       steal_count <= steal_count + 10'd1;
 
-  // Stimulus: capacitors 9 and 8 opposite, c5 the stimulus. The generator steps through the
-  // first frame of each pair, and restarts from its seed with each foreground run and each
-  // restart of the background schedule, so a given pair after a restart always has the same code.
+  // Stimulus, c9 and c8 opposite, c5 the stimulus
+  // The generator restarts from its seed at en, each foreground run and each background restart,
+  // so the first pair after a restart always has the same code.
   logic [15:0] lfsr;
   logic        first_frame_starts;
   logic        lfsr_seed;
@@ -717,7 +708,7 @@ module sar_logic (
         stimulus <= {!lfsr[7], lfsr[7], lfsr[6], lfsr[5], 1'b1, lfsr[4:0]};
     end
 
-  // First frame of a pair: D1 and the decisions that the gradient needs
+  // First frame of a pair
   logic [6:0] first_decisions;   // d1_9 .. d1_3
   logic       first_clk;
   logic       first_done;
@@ -734,9 +725,6 @@ module sar_logic (
     end
 
   // LMS step
-  //
-  // The signs are taken as the second frame of a pair ends: W_k moves by -mu sign(e) sign(g_k),
-  // W_9 by the opposite of their sum, and delta by +mu sign(e).
   logic signed [1:0] error_sign;
   logic signed [1:0] gradient [3:8];
   logic [2:0]  step_shift;        // mu = 2^(step_shift - 10) LSB
@@ -746,9 +734,8 @@ module sar_logic (
   logic        engine_clk;
   assign second_done = frame_end && (frame == PAIR2 || (frame == BG_PAIR2 && !frame_void));
 
-  // mu = 2^-6 LSB to pair 4,095, 2^-8 LSB to pair 8,191, then 2^-10 LSB in foreground and
-  // 2^-(8+b) LSB in background. 2^-11 LSB is below the weights' resolution, so it is taken as
-  // 2^-10 LSB on every second pair.
+  // Step schedule
+  // 2^-11 LSB is below the weights' resolution, so it is taken as 2^-10 LSB on every second pair.
   assign background_shift = background_step == 2'd0 ? 3'd2 : background_step == 2'd1 ? 3'd1 : 3'd0;
 
   sar_clock_gate engine_gate (.clk, .force_on(in_reset), .enable(second_done), .gated_clk(engine_clk));
@@ -815,8 +802,7 @@ module sar_logic (
       gradient_sum = gradient_sum + 4'(gradient[k]);
   end
 
-  // The step's sign and size in units of mu: +1 for delta, the gradient sum for W_9, and minus
-  // the gradient for the others, all times sign(e)
+  // Step sign and size in units of mu
   logic signed [3:0] step_units;
   logic [3:0]  refreshed_index;
   assign refreshed_index = 4'd14 - cycle;
@@ -838,13 +824,12 @@ module sar_logic (
     update_mask = cycle == 4'd0 ? 19'h0FFFF : weight_mask(int'(refreshed_index));
   end
 
-  // The step adder sees the operand only while a step lands, so it stays still the rest of
-  // the time
+  // Step adder, isolated between steps
   logic [18:0] step_operand;
   assign step_operand = refresh || delta_refresh ? operand[18:0] : '0;
   assign update_result = stepped(step_operand, step, update_mask);
 
-  // Weights. A write from the register port wins over the engine in the same cycle.
+  // Weights
   logic lead_write;
   assign lead_write = cycle == 4'd12 && ((frame == BG_LEAD && !frame_void) || (frame == LEAD && pair_count != '0));
 
@@ -891,7 +876,7 @@ module sar_logic (
     else
       delta <= learned_value[15:0];
 
-  // D1 - D2 of the last pair, read while the accumulator still holds e
+  // D1 - D2 of the last pair
   logic difference_clk;
   sar_clock_gate difference_gate (.clk, .force_on(in_reset), .enable(delta_refresh), .gated_clk(difference_clk));
 
@@ -905,8 +890,7 @@ module sar_logic (
     else
       difference <= acc_sum[DIFFERENCE_BITS-1:0];
 
-  // Offset: the mean of the foreground's offset conversions, taken by shifting their sum, and in
-  // background offset <- offset + (D0 - offset) / 64, rounded
+  // Offset, foreground mean and background step
   logic mean_write;
   logic zero_write;
   logic offset_clk;
@@ -938,7 +922,7 @@ module sar_logic (
     else
       pair_count <= reg_wdata[19:17] != '0 ? '1 : reg_wdata[16:0];
 
-  // The offset conversions are a power of two up to 1,024; a write keeps its highest set bit
+  // Offset conversions, a power of two
   always_ff @(posedge order_clk or negedge rst_n)
     if (!rst_n)
       offset_order <= OFFSET_ORDER_RESET;
@@ -957,10 +941,9 @@ module sar_logic (
     else
       control <= reg_wdata[7:0];
 
-  // Range checks: the foreground's at its last tail frame, the background's as its frames read
-  // each value. Weights may be written or restored far off, so the background holds them to
-  // their range only once its schedule has reached the held step, as the foreground does at
-  // its end. The offset is held to its range at every step.
+  // Range checks
+  // Weights may be written or restored far off, so the background checks them only once its
+  // schedule has reached the held step.
   logic check_delta;
   logic check_weight;
   logic background_check;
@@ -1015,7 +998,7 @@ module sar_logic (
       end
     end
 
-  // Result: the 10-bit code in data[9:0], or the fine code in data[11:0]
+  // Result
   logic data_clk;
   logic result_ready;
   assign result_ready = frame == CONVERT && cycle == 4'd15;

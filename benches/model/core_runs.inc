@@ -1,6 +1,6 @@
 * Weights, track time constants and DAC settling of the analog top, one circuit for all three
 
-* scripts/model_blocks.py places this after the analog top, which it writes out at the top level
+* model/model_blocks.py places this after the analog top, which it writes out at the top level
 * with a 1 mOhm test resistor (rcm_p0 .. rcm_n9) in series with each driver's vcm. Zero-volt
 * sources there stalled KLU in the transient, and 1 mOhm is under 1e-5 of the vcm switch.
 

@@ -174,65 +174,91 @@ a 33 ms calibration cannot be simulated on transistors.
 
 ## Results
 
-Every figure is from the CI run of commit c3b327f (`bash .ci/run` on a clean clone), which signed off both
-configurations, signoff/comparator.toml and signoff/sar.toml. "Extracted" is the drawn comparator alone, from
-its own configuration. "Schematic" is signoff's label for a bench whose other blocks are schematics, with the
-comparator's extracted netlist in place. "Model" is the real-number model, with its parameters from transistor
-runs at the same corner and draw. Where a row has mismatch samples the worst draw is given.
+Every figure is from the CI run of commit 5817bd2 (`bash .ci/run` on a clean clone). It signed off
+signoff/comparator.toml, and signoff/sar.toml ended SIGNOFF OPEN with every row of the specification met and the two
+rows of our own on the logic's power and size missed. "Extracted" is the drawn comparator alone, from its own
+configuration. "Schematic" is signoff's label for a bench whose other blocks are schematics, with the comparator's
+extracted netlist in place. "Model" is the real-number model, with its parameters from transistor runs at the same
+corner and draw. Where a row has mismatch samples the worst draw is given.
 
-| Row | Limit | Figure | Corner | Source |
-|---|---|---|---|---|
-| Comparator decision time at 1 mV | 10 ns or less | 1.08 ns | ss_cold (tt 0.66, ff_hot 0.50) | extracted |
-| Decision time, input common mode 0.8 and 1.0 V | 10 ns or less | 1.08 ns | ss_cold, worst of all corners | schematic |
-| Comparator input-referred noise (stretch) | 0.3 LSB rms or less | 0.131 LSB | ff_hot, worst | schematic, .noise estimate |
-| Comparator offset, 30 mismatch draws | 8 LSB or less | 3.32 LSB | tt | schematic |
-| Comparator offset, input common mode 0.8 and 1.0 V | 8 LSB or less | 0.079 LSB | ff_hot, worst | schematic |
-| Full-scale track settling in 250 ns | 0.5 LSB or less | 8.7e-5 LSB | ff_hot, worst | schematic |
-| The same, ff_hot at 1.62 V | 0.5 LSB or less | 0.107 LSB | ff_hot at 1.62 V | schematic |
-| Bias start-up | 2 us or less | 0.091 us | ss_cold, worst | schematic |
-| Code error, 16 DC levels, reset weights | 2 LSB or less | 1 LSB | tt | schematic |
-| Code error, 4 DC levels after two pairs and two offset conversions | 2 LSB or less | 0.53 LSB | every corner | schematic |
-| The same, ff_hot at 1.62 V | 2 LSB or less | 1.00 LSB | ff_hot at 1.62 V | schematic |
-| Analog supply current at 1 MS/s | 150 uA or less | 59.5 uA | tt | schematic |
-| Calibrated code error, 16 DC levels, learned weights | 2 LSB or less | 1 LSB | tt | schematic |
-| Model against transistor codes, noise off | 1 LSB or less | 0 LSB | tt | model and schematic |
-| Calibrated ENOB, -0.5 dBFS sine, 10 draws a corner | 9.0 bits or more | 9.30 bits | ff_hot sample 4 (tt 9.31, ss_cold 9.33) | model |
-| Calibrated ENOB on the nominal array | 9.0 bits or more | 9.76 bits | tt | model |
-| Calibration convergence to 0.25 LSB, 10 draws a corner | 20,000 pairs or fewer | 5,020 pairs | tt and ff_hot, worst | model |
-| Learned weight against the array's own, 10 draws a corner | 0.25 LSB or less | 0.044 LSB | ss_cold, worst | model |
-| Smallest redundancy margin, 10 draws a corner | above 0 | 0.433 LSB | ff_hot, worst | schematic block runs |
-| Unsettled DAC step over half its margin, 10 draws a corner | 1 or less | 0.015 | ss_cold, worst | schematic block runs |
-| Logic bench, failed checks | 0 | 0 | | logic, Icarus |
-| Outputs unknown after reset | 0 | 0 | | logic, Icarus |
-| Setup slack, slow and fast corners, 5 % derate | 0 or more | 1.824 ns | flow | routed logic |
-| Hold slack, slow and fast corners, 5 % derate | 0 or more | 0.159 ns | flow | routed logic |
-| Routing violations | 0 | 0 | | routed logic |
-| Logic power at 1 MS/s (reported) | | 952 uW | tt | routed logic |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Comparator decision time at 1 mV (ns) | 10 | 0.66 | 1.08 | 0.50 | extracted, signoff/comparator.toml |
+| Decision time, input common mode 0.8 and 1.0 V (ns) | 10 | 0.66 / 0.65 | 1.08 / 1.06 | 0.50 / 0.49 | schematic |
+| Comparator input-referred noise, stretch (LSB rms) | 0.3 | 0.110 | 0.096 | 0.131 | schematic, .noise estimate |
+| Comparator offset, 30 mismatch draws (LSB) | 8 | 3.32 | | | schematic |
+| Comparator offset, input common mode 0.8 and 1.0 V, no mismatch (LSB) | 8 | 0.056 | 0.058 | 0.079 | schematic |
+| Full-scale track settling in 250 ns (LSB) | 0.5 | 4.4e-5 | 4.1e-5 | 8.7e-5 | schematic |
+| The same at 1.62 V (LSB) | 0.5 | | | 0.107 | schematic |
+| Bias start-up (us) | 2 | 0.070 | 0.091 | 0.058 | schematic |
+| Code error, 16 DC levels, no calibration (LSB) | 2 | 1 | | | schematic |
+| Code error, 4 DC levels after two pairs and two offset conversions (LSB) | 2 | 0.53 | 0.53 | 0.53 | schematic |
+| The same at 1.62 V (LSB) | 2 | | | 1.00 | schematic |
+| Calibrated code error, 16 DC levels, the model's learned weights (LSB) | 2 | 1 | | | schematic |
+| Model against transistor codes, noise off (LSB) | 1 | 0 | | | model and schematic |
+| Triggered with the background on, code and pair error (LSB) | 2 | 1 | | | schematic |
+| Triggered, decisions that differ between repeats of one calibration code | 0 | 0 | | | schematic |
+| Triggered, cycles from the edge that sees start to the sampling instant | 5 | 5 | | | schematic |
+| Analog supply current at 1 MS/s (uA) | 150 at tt | 59.5 | 44.8 | 93.0 | schematic |
+| Smallest redundancy margin, 10 draws (LSB) | above 0 | 0.475 | 0.514 | 0.433 | schematic block runs |
+| Unsettled DAC step over half its margin, 10 draws | 1 | 0.009 | 0.015 | 0.013 | schematic block runs |
+| Calibrated ENOB of the 10-bit code, -0.5 dBFS sine, 10 draws (bit) | 9.0 | 9.34 | 9.34 | 9.29 | model |
+| The same on the nominal array (bit) | 9.0 | 9.76 | | | model |
+| Calibrated ENOB of the fine code, 10 draws (bit) | 9.6 | 9.72 | 9.71 | 9.69 | model |
+| Foreground pairs until every weight stays within 0.25 LSB, 10 draws | 20,000 | 5,519 | 5,610 | 5,519 | model |
+| Learned weight against the array's own, 10 draws (LSB) | 0.25 | 0.035 | 0.042 | 0.033 | model |
+| cal_fail after the power-up calibration, 10 draws | 0 | 0 | 0 | 0 | model |
+| Background pairs until every weight stays within 0.25 LSB, 500 kS/s, 10 draws | 20,000 | 5,553 | 5,573 | 5,556 | model |
+| ENOB of the 10-bit code while the background runs, 10 draws (bit) | 9.0 | 9.33 | 9.34 | 9.33 | model |
+| Background offset register after the temperature moves, 3 draws (LSB) | 0.1 | 0.006 | 0.025 | 0.060 | model |
+| The same on the nominal array (LSB) | 0.1 | 0.003 | | | model |
+| Logic bench, failed checks | 0 | 0 | | | logic, Icarus |
+| Outputs unknown after reset | 0 | 0 | | | logic, Icarus |
+| Setup and hold slack, slow and fast corners, 5 % derate (ns) | 0 or more | 0.883 and 0.099 | | | routed logic |
+| Routing violations | 0 | 0 | | | routed logic |
+| Logic power converting continuously at 1 MS/s (uW) | 150 | 282, missed | | | routed logic |
+| Logic cells (sky130hd, less fill, tap, decap and diodes) | 2,500 | 3,474, missed | | | routed logic |
 
-The ENOB of the calibrated sum before the code rounds it is 9.73 to 9.80 bits over the same 30 draws. The code's
-second rounding costs up to half a bit, depending on where the learned weights and the offset put the sum
-against the rounding grid. The analog supply current at ss_cold and ff_hot is 44.8 and 93.0 uA (convert_short in the same
-CI run). The comparator layout is 945.42 um2, and the logic's routed block holds 4,758 sky130hd
-cells.
+With the background off, the offset register misses the new temperature's zero-input mean by up to 0.65 LSB
+(ff_hot sample 2, moving from 125 C to -40 C), which the background brings to 0.06 LSB. The model's kT/C noise is
+0.018 to 0.029 LSB rms over the 31 points.
+
+The 10-bit code and the fine code differ in their static errors. Measured on 512 DC levels across 95 % of full
+scale after the power-up calibration (model, printed, no row), the 10-bit code's gain error is +0.96 LSB at full
+scale on the nominal array (+0.09 %) and -0.50 to +1.10 LSB over the 30 draws, and its offset error -0.26 to
++0.24 LSB. The fine code's gain error is -0.44 to +0.72 of its own LSB (a quarter of the 10-bit LSB) and its offset
+error -1.00 to +0.76 of its own LSB. The same gain error shows in the transistor runs, whose 16 levels miss by one
+code at +1.141 V (1000 against 999), and the model gives 1000 there as well. The ENOB of the calibrated sum before
+any rounding is 9.73 to 9.80 bits, so the 10-bit code's second rounding costs up to half a bit, which the fine code
+keeps.
+
+## Logic power and size
+
+The logic converting back to back at 1 MS/s draws 282 uW at tt, and 321 uW triggered at 500 kS/s with the
+background on in every free frame (flow bench, the routed netlist with its parasitics and the activity of
+tests/logic/activity_tb.sv). The routed block holds 3,474 sky130hd cells, 3,140 after synthesis. While converting,
+only the sequencer, the SAR register, the accumulator and the result see a running clock. The weights, the engine,
+the offset, the counts and the control register each sit behind one of 25 clock gates (sky130_fd_sc_hd__sdlclkp).
+Both figures miss the budgets of 150 uW and 2,500 cells, and stand as open items.
 
 ## Curves
 
-Every curve below was drawn by `make plots` (scripts/plot_datasheet.py) from `signoff sim` runs of commit bcf367d,
-which has the same circuits, model and benches as the sign-off run above. The model curves are at tt on the
+Every curve below was drawn by `make plots` (scripts/plot_datasheet.py) from `signoff sim` runs of commit 5817bd2,
+the commit of the sign-off run above. The model curves are at tt on the
 nominal array, and the comparator is its extracted layout.
 
 ![Spectrum of the calibrated 10-bit code](spectrum.png)
 
 The spectrum of 4,096 codes of a -0.5 dBFS sine at 1847/4096 of the sample rate, after the power-up calibration.
 The spur near 0.35 fs is the third harmonic of the input folded back, at -72 dBc. It comes from the spread of the
-track time constant: the same model run with the three time constants set equal (a scratch run on the plot run's
-block figures) puts it at -95 dBc, in the noise floor.
+track time constant: on the block figures of an earlier plot run (commit bcf367d), the same model run with the three
+time constants set equal put it at -95 dBc, in the noise floor.
 
 ![DNL and INL from a ramp histogram](linearity.png)
 
-DNL and INL from 262,144 conversions of a slow ramp. Near each rail no larger capacitor is left to make up for the
-smallest three, so the eight codes nearest each end are between 0.5 and 1.5 LSB wide. Elsewhere the DNL stays within
-0.093 LSB.
+DNL and INL from 262,144 conversions of a slow ramp. Near the bottom rail no larger capacitor is left to make up
+for the smallest three, and codes 2 to 15 are between 0.5 and 1.5 LSB wide. Elsewhere the DNL stays within 0.093
+LSB.
 
 ![Weights during calibration](calibration.png)
 
