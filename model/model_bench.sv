@@ -136,8 +136,7 @@ module model_bench;
       $fwrite(trajectory_file, "\n");
     end
 
-  // Background pairs as register 17 counts them, with the weights as each count is reached.
-  // The port is left at address 17 for the whole record.
+  // Background pairs and their weights
   integer background_file = 0;
   int     background_pairs = 0;
   longint background_seen_at = 0;
@@ -260,8 +259,7 @@ module model_bench;
     record_codes("sine_fine.txt");
     source_amplitude = 0.0;
 
-    // DC levels across 95 % of full scale in both formats, noise on, each set just after a
-    // valid as in the histogram
+    // DC levels, both formats
     for (int format = 0; format < 2; format++) begin
       write_register(16, format == 0 ? 0 : FINE);
       next_code(code, sum);
@@ -279,7 +277,7 @@ module model_bench;
                 dc_codes[0][i], dc_codes[1][i]);
     $fclose(file);
 
-    // Learning again from the same start, with every pair's weights recorded
+    // Learning again, weights recorded
     write_register(12, CONVERGENCE_PAIRS);
     write_register(13, 0);
     write_start_weights();
@@ -292,8 +290,7 @@ module model_bench;
     $fclose(trajectory_file);
     trajectory_file = 0;
 
-    // Background: a second start from the same written weights, delta at its reset value and
-    // the offset 2 LSB off, with both counts at zero, so that no foreground step runs
+    // Background start, 3 LSB and 2 LSB off
     if (!$value$plusargs("background_pairs=%d", wanted_pairs))
       $fatal(1, "model bench: no +background_pairs=N");
     @(negedge clk);
@@ -318,12 +315,11 @@ module model_bench;
     background_file = 0;
     $display("model: %0d background pairs recorded", background_pairs);
 
-    // The sine while the background runs on
+    // Sine with the background running
     next_code(code, sum);
     record_codes("background_sine.txt");
 
-    // The offset at the other end of the temperature range. With the background off the
-    // register would keep the value that it holds at the switch.
+    // Offset at the other temperature
     if ($value$plusargs("offset_second=%f", offset_second)) begin
       read_offset(offset_before);
       dut.core.offset_lsb = offset_second;

@@ -147,8 +147,7 @@ module sar_shim (
     restart_given = $value$plusargs("restart_edge=%d", restart_edge);
   end
 
-  // Rising edges, counted from 0 at the deck's first one (10 ns). Blocking, so that the rest of
-  // the edge sees the new count.
+  // Rising edges from 0 at 10 ns
   integer edge_count = -1;
 
   always @(posedge clk) begin
@@ -211,10 +210,7 @@ module sar_shim (
       $fflush(codes_file);
     end
 
-  // Pair and offset sums from the accumulator, which holds 10 fraction bits. It holds D1 in
-  // the first cycle of PAIR2, D1 - delta from cycle 5 of PAIR2, and D1 - delta - D2 in the first
-  // cycle of the frame after it. An offset conversion adds its sum to what the accumulator
-  // holds in its cycle 5, and the total is there in the first cycle of the next frame.
+  // Pair and offset sums from the accumulator
   logic signed [41:0] second_start;
   logic               second_ending = 1'b0;
   logic signed [41:0] zero_start;
@@ -246,10 +242,8 @@ module sar_shim (
       offset_samples = offset_samples + 1;
   end
 
-  // Background pairs. The first frame's sum is kept in first_sum once the frame ends; the
-  // second frame's is taken from the accumulator as for a foreground pair. Each line is written
-  // in the cycle after its frame, when the decisions are still those of the frame. A frame
-  // under way at a restart of the schedule is not used, so it is not written.
+  // Background pairs, written in the cycle after each frame
+  // A frame under way at a restart of the schedule is not used, so it is not written.
   logic               background_first_ending = 1'b0;
   logic               background_second_ending = 1'b0;
   logic signed [41:0] background_second_start;
