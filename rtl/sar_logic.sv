@@ -205,6 +205,7 @@ module sar_logic (
   logic [9:0]  steal_count;
   logic        background_frozen;
   logic        frame_void;
+  logic        frame_used;
   logic        background_allowed;
   logic        restart_background;
   logic        restart_event;
@@ -279,10 +280,10 @@ module sar_logic (
     if (triggered) begin
       if (start_pending)
         scheduled = CONVERT;
-      else if ((cal_pending || cal_req) && calibrate)
-        scheduled = LEAD;
       else if (start_fresh)
         scheduled = GAP;
+      else if ((cal_pending || cal_req) && calibrate)
+        scheduled = LEAD;
       else if (background_allowed)
         scheduled = background_next;
       else
@@ -615,7 +616,7 @@ module sar_logic (
   logic background_done;
   assign restart_event = cal_req || weight_write || (reg_we && background_frozen);
   assign restart_background = restart_event || ((!en || foreground) && !need_lead);
-  assign background_done = frame_end && !frame_void &&
+  assign background_done = frame_end && frame_used &&
                            (frame == BG_LEAD || frame == BG_PAIR1 || frame == BG_PAIR2 || frame == BG_ZERO);
 
   logic background_clk;
@@ -650,23 +651,29 @@ module sar_logic (
           second_half <= 1'b0;
           slot <= slot + 3'd1;
           background_pairs <= background_pairs + 16'd1;
-          if (background_pairs == 16'd4095)
+          // register 17 wraps, so a gear is entered only from the one before it
+          if (background_gear == 2'd0 && background_pairs == 16'd4095)
             background_gear <= 2'd1;
-          else if (background_pairs == 16'd8191)
+          else if (background_gear == 2'd1 && background_pairs == 16'd8191)
             background_gear <= 2'd2;
         end
         default:
           slot <= slot + 3'd1;
       endcase
 
-  // A background frame under way when the schedule restarts is run out but not used
+  // A background frame under way when the schedule restarts is run out but not used. A restart at
+  // the edge that ends a frame leaves nothing under way, since the next frame is already chosen
+  // from the restarted schedule.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       frame_void <= 1'b0;
-    else if (restart_event)
-      frame_void <= 1'b1;
     else if (cycle_d == 4'd0 || frame_d != frame)
       frame_void <= 1'b0;
+    else if (restart_event)
+      frame_void <= 1'b1;
+
+  // Nor is one that ends after a range check has stopped the background
+  assign frame_used = !frame_void && !background_frozen;
 
   logic steal_clk;
   sar_clock_gate steal_gate (.clk, .force_on(in_reset), .enable((!en && steal_count != '0) || (frame_end && !triggered)),
@@ -732,7 +739,7 @@ module sar_logic (
   logic [2:0]  background_shift;
   logic        second_done;
   logic        engine_clk;
-  assign second_done = frame_end && (frame == PAIR2 || (frame == BG_PAIR2 && !frame_void));
+  assign second_done = frame_end && (frame == PAIR2 || (frame == BG_PAIR2 && frame_used));
 
   // Step schedule
   // 2^-11 LSB is below the weights' resolution, so it is taken as 2^-10 LSB on every second pair.
@@ -786,7 +793,7 @@ module sar_logic (
 
       if (!en)
         zero_due <= '0;
-      else if (frame_end && frame == BG_ZERO && !frame_void)
+      else if (frame_end && frame == BG_ZERO && frame_used)
         zero_due <= 2'd1;
       else
         zero_due <= zero_due == 2'd1 ? 2'd2 : 2'd0;
@@ -831,7 +838,8 @@ module sar_logic (
 
   // Weights
   logic lead_write;
-  assign lead_write = cycle == 4'd12 && ((frame == BG_LEAD && !frame_void) || (frame == LEAD && pair_count != '0));
+  assign lead_write = cycle == 4'd12 && !weight_write &&
+                      ((frame == BG_LEAD && !frame_void) || (frame == LEAD && pair_count != '0));
 
   // W_0 .. W_2 keep their design values
   assign weight[0] = design_weight(0);

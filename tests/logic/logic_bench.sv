@@ -23,6 +23,7 @@ module logic_bench;
   localparam int BACKGROUND_RUNNING = 1 << 12;
 
   // Frames of sar_logic, in the order of its enum
+  localparam int LEAD_FRAME = 3;
   localparam int CONVERT_FRAME = 9;
   localparam int BG_LEAD_FRAME = 10;
   localparam int BG_PAIR1_FRAME = 11;
@@ -70,6 +71,16 @@ module logic_bench;
     reg_we = 1'b1;
     @(negedge clk);
     reg_we = 1'b0;
+  endtask
+
+  // A write seen at the edge that ends the current cycle
+  task automatic write_now(input int address, input longint value);
+    reg_addr = 5'(address);
+    reg_wdata = 20'(value);
+    reg_we = 1'b1;
+    @(negedge clk);
+    reg_we = 1'b0;
+    #2;
   endtask
 
   task automatic read_register(input int address, output longint value);
@@ -305,7 +316,7 @@ module logic_bench;
     int ideal;
     convert(volts, code);
     ideal = ideal_code(volts);
-    $display("  input %+9.6f V  code %4d  ideal %4d", volts, code, ideal);
+    $display("  input %9.6f V  code %4d  ideal %4d", volts, code, ideal);
     if (code - ideal > 1 || ideal - code > 1)
       fail($sformatf("input %0.6f V gave code %0d, ideal %0d", volts, code, ideal));
   endtask
@@ -449,14 +460,14 @@ module logic_bench;
     $display("   k    array  learned   error");
     for (int k = 3; k < 10; k++) begin
       learned = weight_register[k] / 1024.0;
-      $display("  %2d  %7.3f  %7.3f  %+6.3f", k, array_weight[k], learned, learned - array_weight[k]);
+      $display("  %2d  %7.3f  %7.3f  %6.3f", k, array_weight[k], learned, learned - array_weight[k]);
       if (learned - array_weight[k] > TOLERANCE || array_weight[k] - learned > TOLERANCE)
         fail($sformatf("W_%0d learned %0.3f LSB, the array's own is %0.3f LSB", k, learned,
                        array_weight[k]));
     end
     learned = delta_register / 1024.0;
     truth = 2.0 * array_weight[5];
-    $display("  delta %7.3f  %7.3f  %+6.3f", truth, learned, learned - truth);
+    $display("  delta %7.3f  %7.3f  %6.3f", truth, learned, learned - truth);
     if (learned - truth > TOLERANCE || truth - learned > TOLERANCE)
       fail($sformatf("delta learned %0.3f LSB, 2 W_5 is %0.3f LSB", learned, truth));
     $display("  offset %0.3f LSB, comparator offset %0.3f LSB", offset_register / 1024.0,
@@ -790,6 +801,106 @@ module logic_bench;
       fail($sformatf("register 17 reads %0d after the first whole pair, not 1", pairs));
   endtask
 
+  // cal_req seen at the edge that ends cycle 14 of a frame and a start at the edge that ends its
+  // cycle 15. The start is served first, and the foreground calibration follows its conversion.
+  task automatic start_with_cal_req(input int kind);
+    real  start_edge;
+    real  instant;
+    int   valid_before;
+    int   valid_expected;
+    int   waited;
+    logic overrun;
+
+    step = $sformatf("cal_req and a start in cycles 14 and 15 of frame %0d", kind);
+    clear_overrun();
+    valid_expected = 1;
+    if (kind == CONVERT_FRAME) begin
+      pulse_start(start_edge);
+      valid_expected = 2;
+    end
+    wait_frame(kind, 14, 400);
+    valid_before = valid_count;
+    busy_rise = -1.0;
+    cal_req = 1'b1;
+    next_cycle();
+    cal_req = 1'b0;
+    pulse_start(start_edge);
+    wait_conversion(start_edge, 40, instant);
+    if (instant > start_edge) begin
+      check_latency(start_edge, instant, 5.0);
+      read_weights();
+      if (int'(data) != datapath_code(conversion_decisions))
+        fail($sformatf("code %0d, the decisions %b and registers give %0d", data, conversion_decisions,
+                       datapath_code(conversion_decisions)));
+    end
+
+    waited = 0;
+    while ((busy_rise < 0.0 || cal_busy) && waited < 400) begin
+      next_cycle();
+      waited++;
+    end
+    if (busy_rise < 0.0 || cal_busy)
+      fail($sformatf("no whole foreground calibration within %0d cycles of cal_req", waited));
+    else if (busy_rise != valid_rise)
+      fail($sformatf("cal_busy rose %0.1f cycles after the edge that saw start, not with the valid of its conversion",
+                     (busy_rise - start_edge) / PERIOD));
+    read_overrun(overrun);
+    if (overrun)
+      fail("overrun set");
+    if (valid_count - valid_before != valid_expected)
+      fail($sformatf("%0d valid pulses from cycle 14, not %0d", valid_count - valid_before, valid_expected));
+  endtask
+
+  // With b = 3 every step of W_3 .. W_8 and delta is 2^-10 LSB or none once the schedule holds its
+  // step. Register 17 is preset by hierarchy, and the next eight pairs are watched. A force takes
+  // no automatic variable in Icarus, so the preset goes through a static one.
+  logic [15:0] pairs_preset;
+
+  task automatic check_held_step(input int preset);
+    longint pairs;
+    longint last_weight [10];
+    longint last_delta;
+    int     target;
+    int     oversized;
+    int     waited;
+
+    step = $sformatf("held step from register 17 at %0d", preset);
+    wait_frame(BG_PAIR1_FRAME, 0, 400);
+    pairs_preset = 16'(preset);
+    force dut.logic_core.background_pairs = pairs_preset;
+    #1;
+    release dut.logic_core.background_pairs;
+    target = (preset + 8) % 65536;
+    read_weights();
+    for (int k = 3; k <= 8; k++)
+      last_weight[k] = weight_register[k];
+    last_delta = delta_register;
+    read_register(17, pairs);
+    oversized = 0;
+    waited = 0;
+    while (pairs != target && waited < 1000) begin
+      next_cycle();
+      waited++;
+      read_weights();
+      for (int k = 3; k <= 8; k++) begin
+        if (weight_register[k] - last_weight[k] > 1 || last_weight[k] - weight_register[k] > 1)
+          oversized++;
+        last_weight[k] = weight_register[k];
+      end
+      if (delta_register - last_delta > 1 || last_delta - delta_register > 1)
+        oversized++;
+      last_delta = delta_register;
+      read_register(17, pairs);
+    end
+    $display("  register 17 from %0d to %0d, %0d steps over 2^-10 LSB", preset, pairs, oversized);
+    if (pairs != target)
+      fail($sformatf("register 17 reads %0d after %0d cycles, not %0d", pairs, waited, target));
+    if (oversized != 0)
+      fail($sformatf("%0d steps of W_3 .. W_8 or delta over 2^-10 LSB", oversized));
+    if (dut.logic_core.background_gear != 2'd2)
+      fail($sformatf("gear %0d, not the held step's", dut.logic_core.background_gear));
+  endtask
+
   real levels [7] = '{-1.1312, -0.48715, -0.00203, 0.00088, 0.31274, 0.88431, 1.16217};
 
   // Simulated-time limit, in case a wait never ends
@@ -882,6 +993,63 @@ module logic_bench;
     if (code != 0)
       fail($sformatf("-1.4 V gave fine code %0d, not 0", code));
     write_register(16, 0);
+
+    // A register write in cycle 12 of a lead frame, where the lead writes W_9. The register write
+    // wins, and W_9 keeps its value until the lead that the write's restart brings.
+    step = "W_5 written in cycle 12 of a background lead frame";
+    write_register(16, BACKGROUND | 7 << 2);
+    wait_frame(BG_LEAD_FRAME, 12, 1100 * 16);
+    write_now(5, reset_value[5]);
+    read_register(9, value);
+    if (value != reset_value[9])
+      fail($sformatf("W_9 reads %0d after a write of W_5, not %0d", value, reset_value[9]));
+    for (int i = 0; i < 4; i++) begin
+      convert(0.703125, code);
+      if (code != 812)
+        fail($sformatf("+300 LSB gave code %0d after the write, not 812", code));
+    end
+
+    step = "W_5 written 2 LSB off in cycle 12 of a background lead frame";
+    write_register(16, BACKGROUND | 1 << 2);
+    wait_frame(BG_LEAD_FRAME, 12, 40 * 16);
+    write_now(5, reset_value[5] + 2048);
+    read_register(9, value);
+    if (value != reset_value[9])
+      fail($sformatf("W_9 reads %0d after a write of W_5, not %0d", value, reset_value[9]));
+    wait_frame(BG_LEAD_FRAME, 0, 40 * 16);
+    wait_frame(BG_LEAD_FRAME, 15, 20);
+    next_cycle();
+    read_weights();
+    if (weight_register[9] != reset_value[9] - 2048 || weight_sum() != 524288)
+      fail($sformatf("W_9 reads %0d after the next lead, the weights summing to %0d, not %0d and 524288",
+                     weight_register[9], weight_sum(), reset_value[9] - 2048));
+    write_register(16, 0);
+    write_register(5, reset_value[5]);
+    write_register(9, reset_value[9]);
+
+    step = "W_5 written in cycle 12 of a foreground lead frame";
+    write_register(12, 2);
+    @(negedge clk);
+    cal_req = 1'b1;
+    @(negedge clk);
+    cal_req = 1'b0;
+    wait_frame(LEAD_FRAME, 12, 40);
+    write_now(5, reset_value[5]);
+    waited = 0;
+    while (cal_busy && waited < 200) begin
+      next_cycle();
+      waited++;
+    end
+    read_weights();
+    if (cal_busy || cal_fail)
+      fail($sformatf("cal_busy %b and cal_fail %b after two pairs", cal_busy, cal_fail));
+    if (weight_register[9] - reset_value[9] > 192 || reset_value[9] - weight_register[9] > 192 ||
+        weight_sum() != 524288)
+      fail($sformatf("W_9 reads %0d after two pairs from the design weights, the weights summing to %0d",
+                     weight_register[9], weight_sum()));
+    write_register(12, 0);
+    for (int k = 3; k <= 10; k++)
+      write_register(k, reset_value[k]);
     restore_core();
 
     // Calibration counts
@@ -1153,6 +1321,12 @@ module logic_bench;
     if (valid_count != valid_before)
       fail($sformatf("%0d valid pulses after starts that were lost", valid_count - valid_before));
     clear_overrun();
+
+    start_with_cal_req(BG_PAIR2_FRAME);
+    start_with_cal_req(CONVERT_FRAME);
+    write_register(16, TRIGGERED);
+    start_with_cal_req(PAUSE_FRAME);
+    write_register(16, TRIGGERED | BACKGROUND);
     write_register(12, 0);
     write_register(13, 0);
 
@@ -1209,12 +1383,7 @@ module logic_bench;
     if (!(dut.logic_core.refresh && cycle_now() == 9 && dut.logic_core.step != '0))
       fail("no step of W_5 within 4,000 cycles");
     keep_weights();
-    reg_addr = 5'd5;
-    reg_wdata = 20'(kept_weight[5] + 1024);
-    reg_we = 1'b1;
-    @(negedge clk);
-    reg_we = 1'b0;
-    #2;
+    write_now(5, kept_weight[5] + 1024);
     read_register(5, value);
     read_register(17, pairs);
     if (value != kept_weight[5] + 1024)
@@ -1223,6 +1392,22 @@ module logic_bench;
       fail($sformatf("register 17 reads %0d after a weight write", pairs));
     kept_weight[5] += 1024;
     check_restart(1'b1);
+
+    // A restart at the edge that ends a frame leaves nothing under way, so the lead that follows
+    // counts
+    step = "weight write in cycle 15 of a background frame";
+    wait_frame(BG_PAIR1_FRAME, 15, 400);
+    keep_weights();
+    write_now(5, kept_weight[5]);
+    check_restart(1'b0);
+
+    step = "cal_req in cycle 15 of a background frame";
+    wait_frame(BG_PAIR2_FRAME, 15, 400);
+    keep_weights();
+    cal_req = 1'b1;
+    next_cycle();
+    cal_req = 1'b0;
+    check_restart(1'b0);
 
     // The offset follows a 2 LSB step of the comparator's in background offset frames
     step = "offset step in background";
@@ -1258,6 +1443,39 @@ module logic_bench;
       fail($sformatf("offset %0.3f LSB after %0d offset frames, the mean zero-input sum is %0.3f LSB",
                      offset_register / 1024.0, OFFSET_STEP_FRAMES, zero_sum / 1024.0));
     dut.core.offset_lsb -= 2.0;
+
+    // An offset step out of range, from an offset frame between the two frames of a pair. The
+    // background stops at that step, and the pair's second frame, already under way, lands no
+    // step and is not counted.
+    step = "cal_fail between the frames of a background pair";
+    wait_frame(BG_PAIR1_FRAME, 15, 400);
+    next_cycle();
+    for (int attempt = 0; attempt < 16 && frame_now() != BG_ZERO_FRAME; attempt++) begin
+      wait_frame(BG_PAIR1_FRAME, 15, 400);
+      next_cycle();
+    end
+    if (frame_now() != BG_ZERO_FRAME || cycle_now() != 0)
+      fail($sformatf("frame %0d cycle %0d, not an offset frame after a first frame", frame_now(), cycle_now()));
+    read_signed(11, learned_offset);
+    dut.core.offset_lsb += 100.0;
+    write_register(11, -15872);
+    wait_frame(BG_PAIR2_FRAME, 2, 40);
+    if (!cal_fail)
+      fail("cal_fail not set by an offset step beyond 16 LSB");
+    keep_weights();
+    read_register(17, pairs);
+    wait_frame(PAUSE_FRAME, 12, 40);
+    read_weights();
+    read_register(17, value);
+    if (moved_count() != 0 || weight_register[9] != kept_weight[9])
+      fail($sformatf("%0d learned registers moved after the background stopped", moved_count()));
+    if (value != pairs)
+      fail($sformatf("register 17 went from %0d to %0d after the background stopped", pairs, value));
+    dut.core.offset_lsb -= 100.0;
+    write_register(11, learned_offset);
+    read_register(14, status);
+    if (cal_fail || status != BACKGROUND_RUNNING)
+      fail($sformatf("cal_fail %b, status %b after the offset was written", cal_fail, 20'(status)));
 
     // Continuous mode with stealing
     step = "stealing";
@@ -1304,6 +1522,12 @@ module logic_bench;
     read_register(14, status);
     if (cal_fail || status != BACKGROUND_RUNNING)
       fail($sformatf("cal_fail %b, status %b after background learning", cal_fail, 20'(status)));
+
+    // Register 17 wraps every 65,536 pairs, after which it passes 4,095 and 8,191 again
+    write_register(16, TRIGGERED | BACKGROUND | 3 << 6);
+    check_held_step(65533);
+    check_held_step(4093);
+    check_held_step(8189);
 
     $display("simulated %0.3f ms", $realtime / 1.0e6);
     $display("failures = %0d", errors);
