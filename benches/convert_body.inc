@@ -18,10 +18,11 @@ rrefn vrefn_source vrefn 50
 rinp vinp_source vinp 1k
 rinn vinn_source vinn 1k
 
-* 16 MHz clock with 1 ns edges, reset, and en before the edge at 1010 ns
+* 16 MHz clock with 1 ns edges, reset, and en before the edge at en_edge, which each run's level
+* include sets
 vclk clk 0 pulse(0 {vddd} 10n 1n 1n 30.25n 62.5n)
 vrst rst_n 0 pwl(0 0 200n 0 201n {vddd})
-ven en 0 pwl(0 0 980n 0 981n {vddd})
+ven en 0 pwl(0 0 {en_edge-30e-9} 0 {en_edge-29e-9} {vddd})
 
 * logic, co-simulated in Icarus. Each deck defines logic_model, whose sim_args carry the
 * calibration counts that the shim writes before en, and drives start (vstart).

@@ -78,10 +78,10 @@ def finite(word, number, line):
 def read_codes(text):
     """The lines that the co-simulated logic wrote, as a dict: codes [(code, sample_ns)], pairs
     [(which, plate, sum)], zeros [sum of each offset conversion], stimulus, offset (value, conversions),
-    registers, and from triggered or background runs starts [edge], samples [edge] and background
-    [(which, plate, sum, decisions, edge)]."""
+    registers and register_file, readback [(address, value)], and from triggered or background runs starts [edge],
+    samples [edge], conversions [(decisions, edge)] and background [(which, plate, sum, decisions, edge)]."""
     result = {"codes": [], "pairs": [], "zeros": [], "stimulus": None, "offset": None, "registers": None,
-              "starts": [], "samples": [], "background": []}
+              "register_file": None, "readback": [], "starts": [], "samples": [], "conversions": [], "background": []}
     number_re = r"([-+0-9.eE]+|nan|inf|-inf)"
     for number, line in enumerate(text.splitlines(), start=1):
         line = line.strip()
@@ -106,12 +106,16 @@ def read_codes(text):
             result["offset"] = (finite(match[1], number, line), int(match[2]))
         elif match := re.fullmatch(r"(start|sample) at edge (\d+)", line):
             result[match[1] + "s"].append(int(match[2]))
+        elif match := re.fullmatch(r"convert decisions ([01]{11}) at edge (\d+)", line):
+            result["conversions"].append((match[1], int(match[2])))
         elif match := re.fullmatch(rf"background (d1|d2) plate ([01]{{10}}) sum {number_re} decisions ([01]{{11}}) at edge (\d+)", line):
             result["background"].append((match[1], match[2], finite(match[3], number, line), match[4], int(match[5])))
-        elif match := re.fullmatch(r"registers (\d+) from \S+", line):
+        elif match := re.fullmatch(r"registers (\d+) from (\S+)", line):
             if result["registers"] is not None:
                 raise BadInput(f"codes line {number} is a second register load")
-            result["registers"] = int(match[1])
+            result["registers"], result["register_file"] = int(match[1]), match[2]
+        elif match := re.fullmatch(r"register (\d+) reads (\d+)", line):
+            result["readback"].append((int(match[1]), int(match[2])))
         else:
             raise BadInput(f"codes line {number} is not understood: {line!r}")
     return result
@@ -223,8 +227,10 @@ def main(argv=None):
             weights = read_weights(stream.read())
         with open(args.codes) as stream:
             written = read_codes(stream.read())
-        if written["starts"] or written["samples"] or written["background"]:
+        if written["starts"] or written["samples"] or written["conversions"] or written["background"]:
             raise BadInput("the run has starts or background frames, which scripts/triggered_error.py reads")
+        if written["readback"]:
+            raise BadInput("the run read registers back, which scripts/triggered_error.py checks")
         rows = match_codes(levels, written["codes"])
         check_pairs(written["pairs"], args.pairs)
         if args.pairs and written["stimulus"] is None:

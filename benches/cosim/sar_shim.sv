@@ -64,9 +64,14 @@ module sar_shim (
   //   stimulus S         D1 - D2 of the last pair, from the register port
   //   offset S from N    the offset that the logic measured over N conversions, in LSB
   //   registers N from F saved registers written from the file F
+  //   register A reads V with +readback, each saved register read back through the port after
+  //                      the writes, V the port's 20 bits
   // and in triggered or background runs:
   //   start at edge E    a rising clock edge that saw start, counted from 0 at 10 ns
   //   sample at edge E   the edge at which tsw fell in a conversion frame
+  //   convert decisions D at edge E
+  //                      a conversion's eleven decisions (d_9 first, the redundant one last),
+  //                      E its sample edge
   //   background d1 plate P sum S decisions D at edge E
   //   background d2 plate P sum S decisions D at edge E
   //                      a background pair's frame, with its eleven decisions (d_9 first, the
@@ -99,6 +104,8 @@ module sar_shim (
   integer control;
   integer restart_edge;
   logic   restart_given;
+  integer loaded = 0;
+  logic   read_back;
 
   initial begin
     string  name;
@@ -107,7 +114,6 @@ module sar_shim (
     integer handle;
     integer address;
     integer value;
-    integer loaded;
     codes_file = $fopen("codes.txt", "w");
 
     // A deck that leaves out a count gets a line that code_error.py rejects, so its run fails
@@ -145,6 +151,7 @@ module sar_shim (
     $fflush(codes_file);
 
     restart_given = $value$plusargs("restart_edge=%d", restart_edge);
+    read_back = $test$plusargs("readback");
   end
 
   // Rising edges from 0 at 10 ns
@@ -159,21 +166,30 @@ module sar_shim (
   end
 
   // The writes start in the first cycle after reset, ahead of en, which the deck raises at least
-  // 1 us after rst_n, and land within the 32 cycles that the logic waits after en. A restart of
-  // the background schedule, with +restart_edge=E, reads register 3 and writes it back with its
-  // own value, the write taken at edge E.
+  // 1 us after rst_n, and land within the 32 cycles that the logic waits after en. With +readback
+  // the saved registers are then read back, one a cycle, before en. A restart of the background
+  // schedule, with +restart_edge=E, reads register 3 and writes it back with its own value, the
+  // write taken at edge E.
   integer setup_step;
+  logic   reading;
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       setup_step <= 0;
+      reading <= 1'b0;
       reg_we <= 1'b0;
       reg_addr <= 5'd12;
       reg_wdata <= '0;
     end else begin
+      reading <= 1'b0;
       if (setup_step < write_count) begin
         reg_we <= 1'b1;
         reg_addr <= write_address[setup_step];
         reg_wdata <= write_value[setup_step];
+        setup_step <= setup_step + 1;
+      end else if (read_back && setup_step < write_count + loaded) begin
+        reg_we <= 1'b0;
+        reg_addr <= write_address[setup_step - loaded];
+        reading <= 1'b1;
         setup_step <= setup_step + 1;
       end else if (restart_given && edge_count == restart_edge - 2) begin
         reg_we <= 1'b0;
@@ -188,8 +204,19 @@ module sar_shim (
       end
     end
 
+  // A register read back, the address set at the last falling edge. The reads must all come
+  // before en, which the deck raises late enough for them.
+  always @(negedge clk)
+    if (reading === 1'b1) begin
+      if (en !== 1'b0)
+        $fdisplay(codes_file, "error: register %0d read back with en high", reg_addr);
+      $fdisplay(codes_file, "register %0d reads %0d", reg_addr, reg_rdata);
+      $fflush(codes_file);
+    end
+
   // Sampling instant and plate code
   real        sample_time;
+  integer     sample_edge;
   logic [9:0] plate_code;
 
   initial
@@ -199,6 +226,7 @@ module sar_shim (
     sample_time = $realtime;
     plate_code = dacp;
     if (logic_core.triggered && logic_core.frame == logic_core.CONVERT) begin
+      sample_edge = edge_count;
       $fdisplay(codes_file, "sample at edge %0d", edge_count);
       $fflush(codes_file);
     end
@@ -207,6 +235,9 @@ module sar_shim (
   always @(posedge clk)
     if (valid) begin
       $fdisplay(codes_file, "code %0d at %0.3f", data, sample_time);
+      if (logic_core.triggered)
+        $fdisplay(codes_file, "convert decisions %b at edge %0d", {logic_core.decisions, logic_core.decision},
+                  sample_edge);
       $fflush(codes_file);
     end
 
@@ -243,7 +274,8 @@ module sar_shim (
   end
 
   // Background pairs, written in the cycle after each frame
-  // A frame under way at a restart of the schedule is not used, so it is not written.
+  // A frame under way at a restart of the schedule, or one that ends after a range check has
+  // stopped the background, is not used, so it is not written.
   logic               background_first_ending = 1'b0;
   logic               background_second_ending = 1'b0;
   logic signed [41:0] background_second_start;
@@ -268,9 +300,9 @@ module sar_shim (
       $fflush(codes_file);
     end
     background_first_ending = logic_core.frame == logic_core.BG_PAIR1 && logic_core.cycle == 4'd15 &&
-                              !logic_core.frame_void;
+                              logic_core.frame_used;
     background_second_ending = logic_core.frame == logic_core.BG_PAIR2 && logic_core.cycle == 4'd15 &&
-                               !logic_core.frame_void;
+                               logic_core.frame_used;
   end
 
   // cal_busy starts unknown, so its fall is taken from the clock, not from an edge event

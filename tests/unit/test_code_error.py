@@ -273,6 +273,23 @@ class SavedRegistersAndModel(unittest.TestCase):
         self.assertNotEqual(run(LEVELS, LEVEL_CODES, registers=12)[0], 0)
         self.assertNotEqual(run(LEVELS, "registers 12 from saved.txt\n" + LEVEL_CODES)[0], 0)
 
+    def test_triggered_lines_are_read(self):
+        written = code_error.read_codes("registers 9 from tests/cases/triggered_registers.txt\nregister 11 reads 1045504\n"
+                                        "sample at edge 68\nconvert decisions 11111010101 at edge 68\n")
+        self.assertEqual((written["registers"], written["register_file"]), (9, "tests/cases/triggered_registers.txt"))
+        self.assertEqual(written["readback"], [(11, 1045504)])
+        self.assertEqual(written["conversions"], [("11111010101", 68)])
+        for garbled in ("register 11 reads -3072", "register x reads 3", "convert decisions 1111101010 at edge 68",
+                        "convert decisions 11111010101"):
+            with self.assertRaises(code_error.BadInput):
+                code_error.read_codes(garbled)
+
+    def test_read_back_or_decisions_fail_here(self):
+        # A run with either belongs to scripts/triggered_error.py, which checks them
+        codes = "registers 12 from saved.txt\n" + LEVEL_CODES
+        self.assertNotEqual(run(LEVELS, codes + "register 3 reads 4604\n", registers=12)[0], 0)
+        self.assertNotEqual(run(LEVELS, codes + "convert decisions 11111010101 at edge 68\n", registers=12)[0], 0)
+
     def test_model_at_other_levels_fails(self):
         model = "-0.6 256 0\n0.1 512 0\n0.6 768 0\n"
         self.assertNotEqual(run(LEVELS, "registers 12 from saved.txt\n" + LEVEL_CODES, registers=12, model=model)[0], 0)
