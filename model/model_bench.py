@@ -18,8 +18,8 @@ TEMPERATURE_RANGE = (-40, 125)
 
 # The background offset row takes the first three mismatch samples of each corner, which it
 # shares with the rows of ten, and a row of its own the nominal point at tt. signoff gives sample n
-# (from 1) the seed n plus 10,000 times its --seed, and the nominal point none. The offset bench's
-# second run adds about 25 s to a point, so it is made only at those points.
+# (from 1) the seed n plus 10,000 times its --seed, and the nominal point none. The offset and noise
+# benches' second runs lengthen a point by about a fifth, so they are made only at those points.
 BACKGROUND_OFFSET_SAMPLES = 3
 SAMPLES_A_SEED = 10000
 
@@ -43,17 +43,18 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
     seed = os.environ["SIGNOFF_SEED"]
-    second = second_offset_due(seed)
-    blocks, extra = model_blocks.run_blocks(os.environ, other_temperature(temperature) if second else None)
+    second = other_temperature(temperature) if second_offset_due(seed) else None
+    blocks, extra = model_blocks.run_blocks(os.environ, second)
     weights = [blocks[f"w{k}"] for k in CAPACITORS]
     unsettled = [blocks[f"u{k}"] for k in CAPACITORS]
 
     # Block figures that rows hold directly
     for name in ("tau_0p3", "tau_0p9", "tau_1p5", "noise_lsb", "offset_lsb", "csample_ff", "atten"):
         print(f"{name} = {blocks[name]:.6g}")
-    if second:
-        print(f"temp_second = {other_temperature(temperature):g}")
-        print(f"offset_second_lsb = {blocks['offset_second_lsb']:.6g}")
+    if second is not None:
+        print(f"temp_second = {second:g}")
+        for name in ("offset_second_lsb", "noise_second_lsb"):
+            print(f"{name} = {blocks[name]:.6g}")
     print(f"tau_spread_ns = {max(blocks[f'tau_{level}'] for level in model_blocks.TRACK_LEVELS) - min(blocks[f'tau_{level}'] for level in model_blocks.TRACK_LEVELS):.4f}")
     print(f"q_min_lsb = {min(model_figures.margins(weights).values()):.4f}")
     # against the margins of the design units, as the settling bench does, so that a draw with a
@@ -64,12 +65,15 @@ def main():
         print(f"{name} = {value:.6g}")
 
     # The model: calibration, sines and DC levels, learning again, and the background run
-    log, noise = model_run.run_model(folder, temperature, int(seed or 0), offset_second=second)
+    log, noise = model_run.run_model(folder, temperature, int(seed or 0), second_temperature=second)
     print(f"noise_applied_lsb = {noise:.5f}")
     print(f"kt_c_lsb = {model_run.sampled_noise(log):.5f}")
+    if second is not None:
+        print(f"noise_applied_second_lsb = {model_run.applied_noise(log, second=True):.5f}")
+        print(f"kt_c_second_lsb = {model_run.sampled_noise(log, second=True):.5f}")
     print(f"cal_fail = {model_run.calibration_failed(log)}")
     return model_figures.main(["--cycles", str(SINE_CYCLES), "--background-pairs", str(model_run.BACKGROUND_PAIRS)]
-                              + ["--background-offset"] * second + [str(folder)])
+                              + ["--background-offset"] * (second is not None) + [str(folder)])
 
 
 if __name__ == "__main__":

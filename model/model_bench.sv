@@ -26,7 +26,10 @@ module model_bench;
   localparam int  DELTA_RESET = 36829;
   localparam int  OFFSET_START_ERROR = 2048;   // 2 LSB
   localparam int  OFFSET_FRAMES = 512;         // 8 time constants of the 1/64 offset step
-  localparam int  FOREGROUND_OFFSETS = 256;
+  localparam int  OFFSET_UPDATES = 256;
+  localparam int  ZERO_CONVERSIONS = 4096;
+  localparam int  ZERO_FROM_FRAME = 384;       // 8 conversions an offset frame, centred on the updates
+  localparam int  CODE_MIDDLE = 524800;        // 512.5 LSB, the conversion's start in sar_logic
 
   // A stage that sees no pair, or no offset frame, for this many cycles has stalled
   localparam longint STALL_CYCLES = 8192;
@@ -153,14 +156,22 @@ module model_bench;
     end
   end
 
-  // Background offset frames run out
+  // Background offset frames run out. The offset register at the end of one already holds the
+  // step of the one before, which lands two cycles after its frame.
   int     offset_frames = 0;
   longint offset_frame_at = 0;
+  integer offset_file = 0;
+  logic   offset_recording = 1'b0;
+  int     offset_updates = 0;
   always @(negedge clk)
     if (int'(dut.logic_core.frame) == BG_ZERO_FRAME && dut.logic_core.cycle == 4'd15 &&
-        !dut.logic_core.frame_void) begin
+        dut.logic_core.frame_used) begin
       offset_frames++;
       offset_frame_at = cycles;
+      if (offset_recording && offset_updates < OFFSET_UPDATES) begin
+        $fdisplay(offset_file, "update %0d", int'(dut.logic_core.offset));
+        offset_updates++;
+      end
     end
 
   initial begin
@@ -176,10 +187,8 @@ module model_bench;
     integer dc_codes [2][DC_LEVELS];
     integer power_up_offset;
     integer wanted_pairs;
-    real    offset_second;
+    real    temperature_second;
     integer offset_before;
-    integer offset_after;
-    integer offset_target;
     integer frames_from;
 
     for (int i = 0; i < 1024; i++)
@@ -319,37 +328,41 @@ module model_bench;
     next_code(code, sum);
     record_codes("background_sine.txt");
 
-    // Offset at the other temperature
-    if ($value$plusargs("offset_second=%f", offset_second)) begin
+    // Offset at the other temperature, with the input at zero and the background running. The
+    // weights wander by a few hundredths of an LSB as the background learns, and the zero-input
+    // sum with them, so the conversions are taken over the same stretch as the register's
+    // updates: 4,096 from offset frame 384 on, and the register's 256 updates from frame 512.
+    if ($value$plusargs("temp_second=%f", temperature_second)) begin
       read_offset(offset_before);
-      dut.core.offset_lsb = offset_second;
+      dut.core.move_temperature(temperature_second);
+      source_amplitude = 0.0;
+      offset_file = $fopen("background_offset.txt", "w");
+      $fdisplay(offset_file, "switch %0d", offset_before);
       frames_from = offset_frames;
       offset_frame_at = cycles;
-      while (offset_frames < frames_from + OFFSET_FRAMES && cycles - offset_frame_at < STALL_CYCLES)
+      while (offset_frames < frames_from + ZERO_FROM_FRAME && cycles - offset_frame_at < STALL_CYCLES)
         repeat (16) @(negedge clk);
-      read_offset(offset_after);
-      $display("model: %0d background offset frames after the switch", offset_frames - frames_from);
 
-      // The target: the mean of 256 zero-input conversions, as the foreground takes it
-      starting = 1'b0;
-      source_amplitude = 0.0;
-      write_register(16, 0);
-      write_register(12, 0);
-      write_register(13, FOREGROUND_OFFSETS);
-      @(negedge clk);
-      cal_req = 1'b1;
-      @(negedge clk);
-      cal_req = 1'b0;
-      wait_calibration();
-      read_offset(offset_target);
-      file = $fopen("background_offset.txt", "w");
-      $fdisplay(file, "%0.6f %0.6f %0.6f", offset_before / 1024.0, offset_after / 1024.0, offset_target / 1024.0);
-      $fclose(file);
+      // Each sum is taken back to the offset register's zero, and must be the one behind its code
+      for (int i = 0; i < ZERO_CONVERSIONS && cycles - offset_frame_at < STALL_CYCLES; i++) begin
+        next_code(code, sum);
+        offset_recording = offset_frames >= frames_from + OFFSET_FRAMES;
+        if (int'(dut.logic_core.acc[19:10]) != code)
+          $fatal(1, "model bench: the accumulator does not hold the sum behind code %0d", code);
+        $fdisplay(offset_file, "zero %0d", int'(dut.logic_core.acc) - CODE_MIDDLE + int'(dut.logic_core.offset));
+      end
+      offset_recording = 1'b0;
+      $fclose(offset_file);
+      offset_file = 0;
+      $display("model: %0d background offset frames after the switch", offset_frames - frames_from);
     end
     starting = 1'b0;
 
     $display("model: comparator noise applied %0.5f LSB rms over %0d decisions",
-             $sqrt(dut.core.noise_square_sum / dut.core.noise_draws), dut.core.noise_draws);
+             $sqrt(dut.core.noise_square_sum[0] / dut.core.noise_draws[0]), dut.core.noise_draws[0]);
+    if (dut.core.temperature_index == 1)
+      $display("model: comparator noise applied at the second temperature %0.5f LSB rms over %0d decisions",
+               $sqrt(dut.core.noise_square_sum[1] / dut.core.noise_draws[1]), dut.core.noise_draws[1]);
     $finish;
   end
 

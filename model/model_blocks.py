@@ -20,8 +20,9 @@ From the noise and offset benches:
                     decision flips, deciding high above it. In the core inp is top_n, so a positive
                     offset calls for top_n above top_p.
     atten           the top plate's attenuation from the bottom plates, the offset bench's .ac run
-    offset_second_lsb
-                    offset_lsb again at the other end of the temperature range, where it is asked for
+    offset_second_lsb, noise_second_lsb, atten_second
+                    offset_lsb, noise_lsb and atten again at the other end of the temperature range,
+                    where they are asked for
 
 ngspice draws the mismatch of each device in the order of the netlist. The core deck keeps the
 weights bench's order, so its array is the weights bench's array at the same seed. The noise and
@@ -246,7 +247,7 @@ def header_at(text, temperature):
 
 def run_blocks(environment, second_temperature=None):
     """Runs every deck of one point, writes blocks.txt and returns (blocks, other figures). With
-    second_temperature the offset bench runs again at that temperature, on the same draw."""
+    second_temperature the offset and noise benches run again at that temperature, on the same draw."""
     point = Point(environment)
     blocks, extra = core_runs(point)
     blocks["noise_lsb"] = bench_run(point, "noise", NOISE, ["noise_lsb"])["noise_lsb"]
@@ -260,7 +261,14 @@ def run_blocks(environment, second_temperature=None):
     if second_temperature is not None:
         header = point.folder / "header_second.spice"
         header.write_text(header_at(point.header.read_text(), second_temperature))
-        blocks["offset_second_lsb"] = bench_run(point, "offset_second", OFFSET, ["offset_lsb"], header)["offset_lsb"]
+        second = bench_run(point, "offset_second", OFFSET, ["offset_lsb", "atten"], header)
+        blocks["offset_second_lsb"] = second["offset_lsb"]
+        blocks["atten_second"] = second["atten"]
+        if not 0 < blocks["atten_second"] <= 1:
+            raise BlockRunError(f"atten_second of {blocks['atten_second']} is not a capacitive divider")
+        blocks["noise_second_lsb"] = bench_run(point, "noise_second", NOISE, ["noise_lsb"], header)["noise_lsb"]
+        if blocks["noise_second_lsb"] <= 0:
+            raise BlockRunError(f"noise_second_lsb of {blocks['noise_second_lsb']} is not a noise")
     text = "".join(f"{name} {value:.10g}\n" for name, value in blocks.items())
     (point.folder / "blocks.txt").write_text(text)
     return blocks, extra

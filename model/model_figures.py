@@ -11,6 +11,9 @@ WEIGHT_SCALE = 1024.0           # the logic's weights hold 10 fraction bits
 LEARNED_WEIGHTS = range(3, 10)  # W_0 .. W_2 keep their design values
 LSB_VOLTS = 2.4 / 1024
 FINE_STEPS = 4                  # fine codes to an LSB
+OFFSET_SCALE = 1024.0           # so does the offset register
+OFFSET_UPDATES = 256            # background offset updates recorded after the temperature moves
+ZERO_CONVERSIONS = 4096
 
 
 class FigureError(Exception):
@@ -122,14 +125,37 @@ def transfer_errors(volts, codes, steps):
     return intercept, (slope - 1) * 1024 * steps
 
 
-def offset_errors(rows):
-    """(background, background off): the offset register against the foreground's mean at the
-    second temperature, in LSB, from the one row (register at the switch, register after the
-    background frames, foreground mean)."""
-    if len(rows) != 1 or len(rows[0]) != 3:
-        raise FigureError("the background offset record is not one row of three values")
-    before, after, target = rows[0]
-    return abs(after - target), abs(before - target)
+def read_offset_record(path):
+    """{'switch': [...], 'update': [...], 'zero': [...]} of a background offset record, whose lines
+    are a label and an integer in the offset register's units."""
+    record = {"switch": [], "update": [], "zero": []}
+    for number, (label, value) in enumerate(read_rows(path, 2, str), 1):
+        if label not in record:
+            raise FigureError(f"{path}:{number}: unknown label {label!r}")
+        try:
+            record[label].append(int(value))
+        except ValueError:
+            raise FigureError(f"{path}:{number}: not an integer: {value!r}") from None
+    return record
+
+
+def offset_errors(record, updates=OFFSET_UPDATES, conversions=ZERO_CONVERSIONS):
+    """(error, jitter, error with the background off) in LSB at the second temperature.
+
+    record holds the offset register at the switch, after each of the last `updates` background
+    offset updates, and the sum of each of `conversions` zero-input conversions. The error is the
+    register's mean against the conversions' mean, the jitter the register's rms about its own
+    mean, and the error with the background off the register at the switch against the same mean.
+    """
+    counts = {"switch": 1, "update": updates, "zero": conversions}
+    for label, count in counts.items():
+        if len(record.get(label, [])) != count:
+            raise FigureError(f"the background offset record has {len(record.get(label, []))} {label} values, "
+                              f"not {count}")
+    register = numpy.asarray(record["update"], dtype=float) / OFFSET_SCALE
+    target = numpy.mean(record["zero"]) / OFFSET_SCALE
+    switch = record["switch"][0] / OFFSET_SCALE
+    return abs(register.mean() - target), float(register.std()), abs(switch - target)
 
 
 def learn_error(learned, array):
@@ -198,8 +224,9 @@ def main(argv=None):
         print(f"background_converge_pairs = {background_converge_pairs(background, array, arguments.background_pairs)}")
         print(f"background_enob_bits = {enob([row[0] for row in background_sine], arguments.cycles):.4f}")
         if arguments.background_offset:
-            error, error_off = offset_errors(read_rows(f"{folder}/background_offset.txt", 3))
+            error, jitter, error_off = offset_errors(read_offset_record(f"{folder}/background_offset.txt"))
             print(f"background_offset_error_lsb = {error:.4f}")
+            print(f"background_offset_jitter_lsb = {jitter:.4f}")
             print(f"background_offset_off_error_lsb = {error_off:.4f}")
     except FigureError as error:
         print(f"model_figures: {error}", file=sys.stderr)

@@ -33,19 +33,23 @@ def read_blocks(path):
     return figures
 
 
-def applied_noise(log):
-    """The rms of the comparator noise that the model applied, from its log."""
-    found = re.findall(r"model: comparator noise applied ([0-9.eE+-]+) LSB rms over (\d+) decisions", log)
+def applied_noise(log, second=False):
+    """The rms of the comparator noise that the model applied, from its log, at the first
+    temperature or after the move to the second."""
+    where = " at the second temperature" if second else ""
+    found = re.findall(rf"model: comparator noise applied{where} ([0-9.eE+-]+) LSB rms over (\d+) decisions", log)
     if len(found) != 1 or int(found[0][1]) == 0:
-        raise ModelError("the model did not report the noise that it applied")
+        raise ModelError(f"the model did not report the noise that it applied{where}")
     return float(found[0][0])
 
 
-def sampled_noise(log):
-    """The kT/C noise in LSB rms that the model samples with, from its log."""
-    found = re.findall(r"model: kT/C ([0-9.eE+-]+) LSB rms", log)
+def sampled_noise(log, second=False):
+    """The kT/C noise in LSB rms that the model samples with, from its log, at the first
+    temperature or after the move to the second."""
+    where = r"second temperature \S+ C, " if second else ""
+    found = re.findall(rf"model: {where}kT/C ([0-9.eE+-]+) LSB rms", log)
     if len(found) != 1:
-        raise ModelError("the model did not report its kT/C noise")
+        raise ModelError("the model did not report its kT/C noise" + " at the second temperature" * second)
     return float(found[0])
 
 
@@ -57,9 +61,11 @@ def calibration_failed(log):
     return int(found[0])
 
 
-def run_model(folder, temperature, seed, levels=None, offset_second=False):
-    """Runs the model in folder and returns its log. The noise it applied must be the .noise figure within 5 %.
-    With offset_second, the background's offset is followed to offset_second_lsb of blocks.txt."""
+def run_model(folder, temperature, seed, levels=None, second_temperature=None):
+    """Runs the model in folder and returns its log and the noise that it applied, which must be
+    the .noise figure within 5 %. With second_temperature, the background's offset is followed
+    there, with offset_second_lsb, noise_second_lsb and atten_second of blocks.txt, and the noise after the
+    move is held to noise_second_lsb in the same way."""
     folder = pathlib.Path(folder)
     if not BINARY.is_file():
         raise ModelError(f"{BINARY} is not built (make model)")
@@ -68,10 +74,11 @@ def run_model(folder, temperature, seed, levels=None, offset_second=False):
                f"+background_pairs={BACKGROUND_PAIRS}"]
     if levels is not None:
         command.append(f"+levels={levels}")
-    if offset_second:
-        if "offset_second_lsb" not in blocks:
-            raise ModelError("blocks.txt has no offset_second_lsb for the background offset run")
-        command.append(f"+offset_second={blocks['offset_second_lsb']:.10g}")
+    if second_temperature is not None:
+        missing = [name for name in ("offset_second_lsb", "noise_second_lsb", "atten_second") if name not in blocks]
+        if missing:
+            raise ModelError(f"blocks.txt has no {' or '.join(missing)} for the background offset run")
+        command.append(f"+temp_second={second_temperature:g}")
     (folder / "model.args").write_text(" ".join(command[1:]) + "\n")
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
@@ -79,6 +86,12 @@ def run_model(folder, temperature, seed, levels=None, offset_second=False):
     if done.returncode != 0 or "$finish" not in log and "Verilog $finish" not in log:
         raise ModelError(f"the model stopped with exit code {done.returncode}; see {folder / 'model.log'}")
     noise = applied_noise(log)
-    if abs(noise / blocks["noise_lsb"] - 1) > NOISE_TOLERANCE:
-        raise ModelError(f"the model applied {noise:.4f} LSB rms of comparator noise, not {blocks['noise_lsb']:.4f}")
+    check_noise(noise, blocks["noise_lsb"])
+    if second_temperature is not None:
+        check_noise(applied_noise(log, second=True), blocks["noise_second_lsb"], " at the second temperature")
     return log, noise
+
+
+def check_noise(applied, estimate, where=""):
+    if abs(applied / estimate - 1) > NOISE_TOLERANCE:
+        raise ModelError(f"the model applied {applied:.4f} LSB rms of comparator noise{where}, not {estimate:.4f}")

@@ -38,9 +38,10 @@ module sar_core_model (
   real temperature;
   real ktc_lsb;
 
-  // Applied comparator noise
-  real    noise_square_sum = 0.0;
-  integer noise_draws = 0;
+  // Applied comparator noise, at the first temperature and after move_temperature
+  real    noise_square_sum [2] = '{0.0, 0.0};
+  integer noise_draws [2] = '{0, 0};
+  int     temperature_index = 0;
 
   string  blocks_file;
   integer seed_value;
@@ -88,14 +89,33 @@ module sar_core_model (
     if (atten <= 0.0 || atten > 1.0)
       $fatal(1, "sar_core_model: an attenuation of %f is not a capacitive divider", atten);
 
-    // Sampled kT/C of both sides, differential. The top switch leaves kT C_top of charge noise on
-    // the whole top node, and the input sees it through the array, so referred to the bottom
-    // plates it is kT / (C_array atten).
-    ktc_lsb = $sqrt(2.0 * BOLTZMANN * (temperature + 273.15) / (csample_ff * atten * 1.0e-15)) / LSB_VOLTS;
+    ktc_lsb = ktc_at(temperature);
     random_state = 64'h9E3779B97F4A7C15 ^ 64'(seed_value);
     $display("model: kT/C %0.5f LSB rms, comparator noise %0.4f LSB rms, offset %0.3f LSB",
              ktc_lsb, noise_lsb, offset_lsb);
   end
+
+  // Sampled kT/C of both sides, differential. The top switch leaves kT C_top of charge noise on
+  // the whole top node, and the input sees it through the array, so referred to the bottom
+  // plates it is kT / (C_array atten).
+  function automatic real ktc_at(input real celsius);
+    return $sqrt(2.0 * BOLTZMANN * (celsius + 273.15) / (csample_ff * atten * 1.0e-15)) / LSB_VOLTS;
+  endfunction
+
+  // The other end of the temperature range: the offset and noise benches' second runs, on the
+  // same draw
+  task automatic move_temperature(input real celsius);
+    temperature = celsius;
+    offset_lsb = read_figure(blocks_file, "offset_second_lsb");
+    noise_lsb = read_figure(blocks_file, "noise_second_lsb");
+    atten = read_figure(blocks_file, "atten_second");
+    if (atten <= 0.0 || atten > 1.0)
+      $fatal(1, "sar_core_model: an attenuation of %f is not a capacitive divider", atten);
+    ktc_lsb = ktc_at(temperature);
+    temperature_index = 1;
+    $display("model: second temperature %0g C, kT/C %0.5f LSB rms, comparator noise %0.4f LSB rms, offset %0.3f LSB",
+             temperature, ktc_lsb, noise_lsb, offset_lsb);
+  endtask
 
   // Seeded normal draws, xorshift64* and Box-Muller. Our own generator, because Verilator's
   // $dist_normal has returned a narrower spread than asked for in an always block.
@@ -172,8 +192,8 @@ module sar_core_model (
       draw = 0.0;
       if (noise_on) begin
         draw = noise_lsb * normal();
-        noise_square_sum += draw * draw;
-        noise_draws++;
+        noise_square_sum[temperature_index] += draw * draw;
+        noise_draws[temperature_index]++;
       end
       cmp <= residue - offset_lsb + draw > 0.0;
     end

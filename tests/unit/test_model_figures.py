@@ -210,21 +210,59 @@ class TransferErrors(unittest.TestCase):
                 model_figures.transfer_errors(*arguments, 1)
 
 
+def offset_record(switch, updates, zeros):
+    return {"switch": [switch], "update": list(updates), "zero": list(zeros)}
+
+
+def offset_text(record):
+    return "".join(f"{label} {value}\n" for label, values in record.items() for value in values)
+
+
 class OffsetErrors(unittest.TestCase):
     def test_known_errors(self):
-        error, error_off = model_figures.offset_errors([[-1.648, -2.495, -2.467]])
-        self.assertAlmostEqual(error, 0.028, places=6)
-        self.assertAlmostEqual(error_off, 0.819, places=6)
+        # register at 200 +/- 100, conversions at 0 and 1,024 in equal numbers, switch at 2 LSB
+        record = offset_record(2048, [100, 300] * 128, [0, 1024] * 2048)
+        error, jitter, error_off = model_figures.offset_errors(record)
+        self.assertAlmostEqual(error, 312 / 1024, places=9)
+        self.assertAlmostEqual(jitter, 100 / 1024, places=9)
+        self.assertAlmostEqual(error_off, 1.5, places=9)
 
-    def test_signs_do_not_cancel(self):
-        error, error_off = model_figures.offset_errors([[0.5, -0.1, 0.1]])
-        self.assertAlmostEqual(error, 0.2, places=6)
-        self.assertAlmostEqual(error_off, 0.4, places=6)
+    def test_register_above_and_below_the_target(self):
+        for updates, zeros in (([700] * 256, [500] * 4096), ([500] * 256, [700] * 4096)):
+            error, jitter, error_off = model_figures.offset_errors(offset_record(600, updates, zeros))
+            self.assertAlmostEqual(error, 200 / 1024, places=9)
+            self.assertEqual(jitter, 0.0)
+            self.assertAlmostEqual(error_off, 100 / 1024, places=9)
+
+    def test_negative_values(self):
+        record = offset_record(-3072, [-1024] * 256, [-2048, -1024] * 2048)
+        error, jitter, error_off = model_figures.offset_errors(record)
+        self.assertAlmostEqual(error, 0.5, places=9)
+        self.assertAlmostEqual(error_off, 1.5, places=9)
+
+    def test_short_or_long_record_fails(self):
+        for record in (offset_record(0, [0] * 255, [0] * 4096), offset_record(0, [0] * 256, [0] * 4097),
+                       {"switch": [0, 0], "update": [0] * 256, "zero": [0] * 4096},
+                       {"update": [0] * 256, "zero": [0] * 4096}):
+            with self.assertRaises(model_figures.FigureError):
+                model_figures.offset_errors(record)
+
+    def read(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "background_offset.txt"
+            path.write_text(text)
+            return model_figures.read_offset_record(path)
+
+    def test_record_read(self):
+        record = self.read("switch -12\nupdate 3\n\nupdate -4\nzero 5\n")
+        self.assertEqual(record, {"switch": [-12], "update": [3, -4], "zero": [5]})
 
     def test_garbled_record_fails(self):
-        for rows in ([], [[1.0, 2.0]], [[1.0, 2.0, 3.0]] * 2):
+        for text in ("", "switch 1.5\n", "switch\n", "switch 1 2\n", "offset 3\n", "update x\n"):
             with self.assertRaises(model_figures.FigureError):
-                model_figures.offset_errors(rows)
+                self.read(text)
+        with self.assertRaises(model_figures.FigureError):
+            model_figures.read_offset_record("/nonexistent/background_offset.txt")
 
 
 DESIGN = [0.99, 1.5, 3.0, 4.5, 8.99, 17.98, 35.97, 67.44, 128.88, 242.77]
@@ -307,11 +345,20 @@ class CommandLine(unittest.TestCase):
 
     def test_background_offset_when_asked(self):
         files = self.good_files()
-        files["background_offset.txt"] = "-1.648 -2.495 -2.467\n"
+        files["background_offset.txt"] = offset_text(offset_record(-1688, [-2560, -2528] * 128, [-2048] * 4096))
         done = self.run_on(files, offset=True)
         self.assertEqual(done.returncode, 0, done.stderr)
-        self.assertIn("background_offset_error_lsb = 0.0280\n", done.stdout)
-        self.assertIn("background_offset_off_error_lsb = 0.8190\n", done.stdout)
+        self.assertIn("background_offset_error_lsb = 0.4844\n", done.stdout)
+        self.assertIn("background_offset_jitter_lsb = 0.0156\n", done.stdout)
+        self.assertIn("background_offset_off_error_lsb = 0.3516\n", done.stdout)
+
+    def test_background_offset_cut_short_fails(self):
+        # a background that stalls after the switch records fewer updates
+        files = self.good_files()
+        files["background_offset.txt"] = offset_text(offset_record(0, [0] * 100, [0] * 4096))
+        done = self.run_on(files, offset=True)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("background_offset_error_lsb", done.stdout)
 
     def test_background_offset_asked_but_missing_fails(self):
         done = self.run_on(self.good_files(), offset=True)

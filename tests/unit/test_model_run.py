@@ -35,11 +35,29 @@ class AppliedNoise(unittest.TestCase):
         log = "model: kT/C 0.02 LSB rms\nmodel: comparator noise applied 0.11005 LSB rms over 1850145 decisions\n"
         self.assertEqual(model_run.applied_noise(log), 0.11005)
 
+    def test_each_temperature_in_both_orders(self):
+        first = "model: comparator noise applied 0.11005 LSB rms over 1850145 decisions\n"
+        second = "model: comparator noise applied at the second temperature 0.12961 LSB rms over 180169 decisions\n"
+        for log in (first + second, second + first):
+            self.assertEqual(model_run.applied_noise(log), 0.11005)
+            self.assertEqual(model_run.applied_noise(log, second=True), 0.12961)
+
     def test_missing_or_empty_report_fails(self):
         for log in ("", "model: comparator noise applied 0.11 LSB rms over 0 decisions\n",
                     "model: comparator noise applied 0.11 LSB rms over 10 decisions\n" * 2):
             with self.assertRaises(model_run.ModelError):
                 model_run.applied_noise(log)
+        for log in ("model: comparator noise applied 0.11 LSB rms over 10 decisions\n",
+                    "model: comparator noise applied at the second temperature 0.13 LSB rms over 0 decisions\n"):
+            with self.assertRaises(model_run.ModelError):
+                model_run.applied_noise(log, second=True)
+
+    def test_noise_held_to_its_estimate(self):
+        model_run.check_noise(0.104, 0.1)
+        model_run.check_noise(0.096, 0.1)
+        for applied in (0.106, 0.094, 0.2, 0.05):
+            with self.assertRaises(model_run.ModelError):
+                model_run.check_noise(applied, 0.1)
 
     def test_missing_binary_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -57,24 +75,37 @@ class SampledNoise(unittest.TestCase):
         log = "model: kT/C 0.02261 LSB rms, comparator noise 0.1100 LSB rms, offset -0.066 LSB\n"
         self.assertEqual(model_run.sampled_noise(log), 0.02261)
 
+    def test_each_temperature_in_both_orders(self):
+        first = "model: kT/C 0.02259 LSB rms, comparator noise 0.1100 LSB rms, offset -0.066 LSB\n"
+        second = ("model: second temperature 125 C, kT/C 0.02602 LSB rms, comparator noise 0.1298 LSB rms, "
+                  "offset -0.039 LSB\n")
+        for log in (first + second, second + first):
+            self.assertEqual(model_run.sampled_noise(log), 0.02259)
+            self.assertEqual(model_run.sampled_noise(log, second=True), 0.02602)
+
     def test_missing_or_doubled_report_fails(self):
         for log in ("", "model: kT/C 0.02 LSB rms\n" * 2, "model: kT/C x LSB rms\n"):
             with self.assertRaises(model_run.ModelError):
                 model_run.sampled_noise(log)
+        with self.assertRaises(model_run.ModelError):
+            model_run.sampled_noise("model: kT/C 0.02 LSB rms\n", second=True)
 
 
-class SecondOffset(unittest.TestCase):
-    def test_missing_second_offset_fails(self):
-        # the background offset run needs the offset at the other temperature, and stops without it
-        with tempfile.TemporaryDirectory() as folder:
-            pathlib.Path(folder, "blocks.txt").write_text("offset_lsb -0.066\nnoise_lsb 0.11\n")
-            original = model_run.BINARY
-            model_run.BINARY = pathlib.Path(folder) / "blocks.txt"
-            try:
-                with self.assertRaisesRegex(model_run.ModelError, "offset_second_lsb"):
-                    model_run.run_model(folder, 27, 1, offset_second=True)
-            finally:
-                model_run.BINARY = original
+class SecondTemperature(unittest.TestCase):
+    def test_missing_second_figures_fail(self):
+        # the background offset run needs the offset and noise at the other temperature, and stops without them
+        for text, missing in (("noise_second_lsb 0.13\natten_second 0.956\n", "offset_second_lsb"),
+                              ("offset_second_lsb -0.039\natten_second 0.956\n", "noise_second_lsb"),
+                              ("offset_second_lsb -0.039\nnoise_second_lsb 0.13\n", "atten_second")):
+            with tempfile.TemporaryDirectory() as folder:
+                pathlib.Path(folder, "blocks.txt").write_text("offset_lsb -0.066\nnoise_lsb 0.11\n" + text)
+                original = model_run.BINARY
+                model_run.BINARY = pathlib.Path(folder) / "blocks.txt"
+                try:
+                    with self.assertRaisesRegex(model_run.ModelError, missing):
+                        model_run.run_model(folder, 27, 1, second_temperature=125)
+                finally:
+                    model_run.BINARY = original
 
 
 class CalibrationFlag(unittest.TestCase):
