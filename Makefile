@@ -40,18 +40,27 @@ test-engine: build/logic/engine.vvp
 logic-reset: build/logic/reset.vvp
 	$(VVP) -n $<
 
-# The logic bench around the core model
+# The logic bench around the core model, in Verilator
 
 LOGIC_BENCH_SOURCES = $(LOGIC_RTL) model/sar_core_model.sv model/sar_adc_model.sv tests/logic/logic_bench.sv
-LOGIC_BENCH_ARGS = +blocks=tests/cases/logic_blocks.txt +temp=27 +seed=1
 
-build/logic/logic_bench.vvp: $(LOGIC_BENCH_SOURCES) | build/logic
-	$(IVERILOG) $(IVERILOG_FLAGS) -s logic_bench -o $@ $^
+# The bench compares 64-bit register reads with int constants, and its force on the core's cmp
+# reads to Verilator as an asynchronous use of that flop, so both warnings are off for it.
+VERILATOR_BENCH_FLAGS = --binary --timing -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL -Wno-PROCASSINIT \
+	-Wno-BLKSEQ -Wno-TIMESCALEMOD -Wno-WIDTHEXPAND -Wno-SYNCASYNCNET
+
+# Variables start random rather than zero, from a fixed seed, so that two-state simulation
+# cannot hide a register that reset misses.
+LOGIC_BENCH_ARGS = +blocks=tests/cases/logic_blocks.txt +temp=27 +seed=1 +verilator+rand+reset+2 +verilator+seed+1
+
+build/logic/logic_bench: $(LOGIC_BENCH_SOURCES) | build/logic
+	$(VERILATOR) $(VERILATOR_BENCH_FLAGS) --top-module logic_bench -Mdir build/logic/obj \
+		-o ../logic_bench $(LOGIC_BENCH_SOURCES) > build/logic/verilator.log
 
 # The bench exits 0 whatever its count of failures, which the logic_bench row judges. The
 # target fails only when the run crashed or printed no count.
-logic-bench: build/logic/logic_bench.vvp tests/cases/logic_blocks.txt
-	started=$$(date +%s); $(VVP) -n $< $(LOGIC_BENCH_ARGS) > build/logic/logic_bench.log; status=$$?; \
+logic-bench: build/logic/logic_bench tests/cases/logic_blocks.txt
+	started=$$(date +%s); $< $(LOGIC_BENCH_ARGS) > build/logic/logic_bench.log; status=$$?; \
 		echo "logic bench: $$(( $$(date +%s) - started )) s of wall time"; \
 		cat build/logic/logic_bench.log; \
 		test $$status -eq 0 && grep -q '^failures = [0-9][0-9]*$$' build/logic/logic_bench.log
@@ -66,10 +75,13 @@ logic-check: logic-lint logic-synth test-engine logic-reset logic-bench
 	grep -q '^failures = 0$$' build/logic/logic_bench.log
 
 # The triggered run's frames in Icarus, with the model's core in place of the transistors and the
-# deck's own sim_args
+# deck's own sim_args. The core is ideal (tests/cases/triggered_blocks.txt: the design weights, no
+# offset, unsettled step or noise), so the figures should be the ideal ones, and the testbench
+# writes the deck's measures from it.
 
 TRIGGERED_RUN = build/logic/triggered
-TRIGGERED_POST = --levels tests/cases/triggered_levels.txt --starts 4 --pairs 1 --registers 9
+TRIGGERED_POST = --levels tests/cases/triggered_levels.txt --starts 4 --pairs 1 \
+	--registers tests/cases/triggered_registers.txt --measures $(TRIGGERED_RUN)/measures.txt
 
 build/logic/triggered.vvp: tests/logic/triggered_tb.sv benches/cosim/sar_shim.sv model/sar_core_model.sv $(LOGIC_RTL) | build/logic
 	$(IVERILOG) $(IVERILOG_FLAGS) -DPROJECT_ROOT='"$(CURDIR)"' -s triggered_tb -o $@ $^
@@ -77,7 +89,7 @@ build/logic/triggered.vvp: tests/logic/triggered_tb.sv benches/cosim/sar_shim.sv
 triggered-schedule: build/logic/triggered.vvp
 	mkdir -p $(TRIGGERED_RUN)
 	cd $(TRIGGERED_RUN) && $(VVP) -n $(CURDIR)/$< $$(grep -o '"+[^"]*"' $(CURDIR)/benches/triggered.inc | tr -d '"') \
-		+events=$(CURDIR)/tests/cases/triggered_events.txt +blocks=$(CURDIR)/tests/cases/logic_blocks.txt \
+		+events=$(CURDIR)/tests/cases/triggered_events.txt +blocks=$(CURDIR)/tests/cases/triggered_blocks.txt \
 		+temp=27 +seed=1 > frames.log
 	cat $(TRIGGERED_RUN)/frames.log
 	python3 scripts/triggered_error.py $(TRIGGERED_POST) $(TRIGGERED_RUN)/codes.txt
@@ -125,7 +137,7 @@ plots: model cosim layout
 		+histogram=$(HISTOGRAM_CONVERSIONS) > model.log
 	cp $(PLOTS_RUN)/model/histogram/histogram.txt $(PLOTS_RUN)/model/spec/model/tt/
 	for corner in $(PLOT_CORNERS); do \
-		signoff sim signoff/sar.toml track --corner $$corner -j 1 --out $(PLOTS_RUN)/track/$$corner > /dev/null & \
+		signoff sim crossings/crossings.toml track_tau --corner $$corner -j 1 --out $(PLOTS_RUN)/track/$$corner > /dev/null & \
 	done; \
 	for corner in $(PLOT_CORNERS); do \
 		signoff sim signoff/sar.toml comparator --corner $$corner --samples 0 -j 2 \

@@ -9,7 +9,7 @@
 * the same in each, and alterparam and reset keep the sample's mismatch between trials.
 * offset_mv is v(inp) - v(inn) at the flip, the mean of the two bracketing trials. In the core inp
 * is top_n. offset_lsb is the same in LSB at the comparator input, with the attenuation from .ac.
-* The search prints no offset unless -32 mV and +32 mV of plate drive decide low and high.
+* The search prints no offset unless it saw both decisions within -32 mV to +32 mV of plate drive.
 
 * A decision lasts tens of ps and rests on a few mV across 2 V nodes. With
 * the default reltol the time step alone flipped decisions at ss and 1.98 V.
@@ -75,61 +75,45 @@ setplot const
 let atten = ac1.atten
 let lsb_in = ac1.lsb_in
 
-* search state: the bracket of bottom-plate drive, and the comparator input at each end
+* search state: the bracket of bottom-plate drive, the comparator input at each end, and
+* whether a trial has decided each way
 let last_input = 0
 let last_high = 0
 let drive_low = -32m
 let drive_high = 32m
 let input_low = 0
 let input_high = 0
-let bracketed = 1
+let seen_low = 0
+let seen_high = 0
 let trial_drive = 0
 let step = 0
 
-* trials 0 and 1 check the bracket, trials 2 to 11 bisect it
+* Ten trials bisect the bracket. An end that no trial reached keeps its starting drive, so the
+* search counts as bracketed only when both decisions were seen.
 * The measures are quiet, so that only the figures below are printed.
-while step lt 12
-  if step = 0
-    let trial_drive = drive_low
-  else
-    if step = 1
-      let trial_drive = drive_high
-    else
-      let trial_drive = (drive_low + drive_high)/2
-    end
-  end
+while step lt 10
+  let trial_drive = (drive_low + drive_high)/2
   alterparam drive = $&trial_drive
   reset
-  tran 0.2n 210n
+  tran 0.5n 210n
   let input_diff = v(topp) - v(topn)
   meas tran trial_input find input_diff at=187n > /dev/null
   meas tran trial_out find v(out) at=205n > /dev/null
   let const.last_input = trial_input
   let const.last_high = trial_out gt 0.5*v(vdda)[0]
   setplot const
-  if step = 0
-    let input_low = last_input
-    if last_high
-      let bracketed = 0
-    end
+  if last_high
+    let drive_high = trial_drive
+    let input_high = last_input
+    let seen_high = 1
   else
-    if step = 1
-      let input_high = last_input
-      if last_high = 0
-        let bracketed = 0
-      end
-    else
-      if last_high
-        let drive_high = trial_drive
-        let input_high = last_input
-      else
-        let drive_low = trial_drive
-        let input_low = last_input
-      end
-    end
+    let drive_low = trial_drive
+    let input_low = last_input
+    let seen_low = 1
   end
   let step = step + 1
 end
+let bracketed = seen_low and seen_high
 
 * figures, or none when the search found no flip
 print atten

@@ -132,7 +132,7 @@ def main():
     calibration(arguments.model, out / "calibration.png", source)
     decision({corner: arguments.decision / corner / "spec/comparator" for corner in CORNERS},
              arguments.overdrives_mv, out / "decision_time.png", source)
-    track({corner: arguments.track / corner / f"spec/track/{corner}/run.log" for corner in CORNERS},
+    track({corner: arguments.track / corner / f"spec/track_tau/{corner}/run.log" for corner in CORNERS},
           out / "track_tau.png", source)
 
 

@@ -29,7 +29,8 @@
 *           run three times as long. The settling bench reads every uk at the same clock phase,
 *           which cancels that kickback, so the two agree.
 
-.options klu
+* Every operating point of this deck ends in gmin stepping, so the direct attempt before it is skipped
+.options klu noopiter
 
 * supplies
 vdda vdda 0 {vdd}
