@@ -352,6 +352,10 @@ module model_bench;
         $fdisplay(offset_file, "zero %0d", int'(dut.logic_core.acc) - CODE_MIDDLE + int'(dut.logic_core.offset));
       end
       offset_recording = 1'b0;
+
+      // A background that a range check has stopped makes no more offset frames
+      if (dut.logic_core.background_frozen)
+        $fdisplay(offset_file, "stopped 1");
       $fclose(offset_file);
       offset_file = 0;
       $display("model: %0d background offset frames after the switch", offset_frames - frames_from);

@@ -126,9 +126,10 @@ def transfer_errors(volts, codes, steps):
 
 
 def read_offset_record(path):
-    """{'switch': [...], 'update': [...], 'zero': [...]} of a background offset record, whose lines
-    are a label and an integer in the offset register's units."""
-    record = {"switch": [], "update": [], "zero": []}
+    """{'switch': [...], 'update': [...], 'zero': [...], 'stopped': [...]} of a background offset
+    record, whose lines are a label and an integer in the offset register's units. 'stopped' is
+    written when a range check had stopped the background by the end of the record."""
+    record = {"switch": [], "update": [], "zero": [], "stopped": []}
     for number, (label, value) in enumerate(read_rows(path, 2, str), 1):
         if label not in record:
             raise FigureError(f"{path}:{number}: unknown label {label!r}")
@@ -224,10 +225,16 @@ def main(argv=None):
         print(f"background_converge_pairs = {background_converge_pairs(background, array, arguments.background_pairs)}")
         print(f"background_enob_bits = {enob([row[0] for row in background_sine], arguments.cycles):.4f}")
         if arguments.background_offset:
-            error, jitter, error_off = offset_errors(read_offset_record(f"{folder}/background_offset.txt"))
-            print(f"background_offset_error_lsb = {error:.4f}")
-            print(f"background_offset_jitter_lsb = {jitter:.4f}")
-            print(f"background_offset_off_error_lsb = {error_off:.4f}")
+            record = read_offset_record(f"{folder}/background_offset.txt")
+            if record["stopped"]:
+                # The rows on it then miss their figure and fail, and the other rows are still judged
+                print("background offset: a range check stopped the background (cal_fail) before its updates, "
+                      "so no background offset figure is printed")
+            else:
+                error, jitter, error_off = offset_errors(record)
+                print(f"background_offset_error_lsb = {error:.4f}")
+                print(f"background_offset_jitter_lsb = {jitter:.4f}")
+                print(f"background_offset_off_error_lsb = {error_off:.4f}")
     except FigureError as error:
         print(f"model_figures: {error}", file=sys.stderr)
         return 1

@@ -255,7 +255,8 @@ class OffsetErrors(unittest.TestCase):
 
     def test_record_read(self):
         record = self.read("switch -12\nupdate 3\n\nupdate -4\nzero 5\n")
-        self.assertEqual(record, {"switch": [-12], "update": [3, -4], "zero": [5]})
+        self.assertEqual(record, {"switch": [-12], "update": [3, -4], "zero": [5], "stopped": []})
+        self.assertEqual(self.read("switch 0\nstopped 1\n")["stopped"], [1])
 
     def test_garbled_record_fails(self):
         for text in ("", "switch 1.5\n", "switch\n", "switch 1 2\n", "offset 3\n", "update x\n"):
@@ -359,6 +360,16 @@ class CommandLine(unittest.TestCase):
         done = self.run_on(files, offset=True)
         self.assertNotEqual(done.returncode, 0)
         self.assertNotIn("background_offset_error_lsb", done.stdout)
+
+    def test_background_offset_stopped_prints_no_figure(self):
+        # a range check that stopped the background leaves the rows on it without a figure, and the
+        # other figures are still printed
+        files = self.good_files()
+        files["background_offset.txt"] = "switch 0\nstopped 1\n"
+        done = self.run_on(files, offset=True)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertNotIn("background_offset_error_lsb", done.stdout)
+        self.assertIn("background_enob_bits = ", done.stdout)
 
     def test_background_offset_asked_but_missing_fails(self):
         done = self.run_on(self.good_files(), offset=True)
