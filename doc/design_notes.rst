@@ -317,6 +317,45 @@ The logic's power and size rows are still missed
 Icarus has no unpacked array parameters
    The weights' widths were a localparam array, which Icarus rejects. They are a function now.
 
+Five faults of the third release's logic
+   Each was found by the review of the third release (doc/design_review.rst, rows 28 to 30 and the two smaller
+   cases), and each now has a logic-bench case. The new bench, run in Icarus on the logic of commit f072dd1, printed
+   27 failures, and the Verilator build of the same bench printed the same lines. Among them:
+
+   ::
+
+      FAIL: cal_req and a start in cycles 14 and 15 of frame 12: no sampling instant within 40 cycles of a start
+      FAIL: held step from register 17 at 4093: 13 steps of W_3 .. W_8 or delta over 2^-10 LSB
+      FAIL: W_5 written in cycle 12 of a background lead frame: +300 LSB gave code 587 after the write, not 812
+      FAIL: weight write in cycle 15 of a background frame: background frame 2 after the restart is frame 10
+      FAIL: cal_fail between the frames of a background pair: 6 learned registers moved after the background stopped
+
+   The causes and fixes:
+
+   * A start lost to cal_req. The triggered schedule tested for a foreground run before a start seen in a frame's
+     last cycle, and such a start is not held, so it was lost without overrun. The start now comes first, and the
+     foreground run follows its conversion.
+   * The held step lost when register 17 wrapped. The gear changes compared the wrapping pair count alone, so at
+     b = 3 the step went back to 2^-8 LSB for 4,096 pairs in every 65,536. A gear is now entered only from the one
+     before it.
+   * A weight write in a lead frame's cycle 12 landed in W_9. The lead writes W_9 on the learned registers' one
+     data bus in that cycle, and a register write put its own value on the bus. The lead's write now yields. In
+     background the write's restart brings a new lead, which balances W_9 again.
+   * A restart in a frame's last cycle voided the next frame too, since it set the void flag after the frame end
+     had cleared it. The frame end now comes first.
+   * A pair whose second frame ended after cal_fail had stopped the background was still counted and landed its
+     step. A frame that ends after the freeze is now not used.
+
+   We rebuilt the mended logic five times, each time with one fix undone, and each build failed its own case alone.
+   The codes and learned weights of every other case are unchanged.
+
+The logic bench in Verilator
+   The bench took 80 s in Icarus on an idle core and 238 s in the last CI run, where it ran three times. It is now
+   built in Verilator, which takes about 45 s to compile it and 2 s to run it, with every variable starting from
+   a seeded random value so that two-state simulation cannot hide a missed reset. Its output matched Icarus line
+   for line on the mended logic, on the logic of commit f072dd1 and with each of the two planted faults that it
+   catches (0, 27, 150 and 42 failures). The reset test stays in Icarus.
+
 Model and triggered run
 -----------------------
 
@@ -335,35 +374,123 @@ A project path through sim_args
    register file could not be passed by path. The shim is built with the project's root and takes a path
    relative to it after a colon.
 
+The triggered run measured less than its rows named
+   trigger_latency subtracted two readings of the shim's own edge counter, the registers were written at their
+   reset values, and background_frame_memory counted differing decisions of one calibration code, whose last
+   decision the comparator's offset settles (design review, rows 31 to 33). The deck now measures the delay from
+   each clock edge that saw start to the fall of tsw in the core, writes W_5 and the offset 3 LSB above their reset
+   values and W_9 3 LSB below, reads registers 3 to 11 back before en, and reads the top plates at the first
+   decision of both repeated frames. In an Icarus copy of the schedule where the W_5 write kept its reset value, the
+   script failed on the read-back, and with that line mended two codes and the pair read 6 LSB off. A lost W_9
+   write cannot show in the codes, because the first background frame sets W_9 to 512 LSB less the others, so only
+   the read-back catches it.
+
+Reads back after en
+   The deck writes twelve registers, one a cycle from reset, and en came 12 cycles after reset, so the nine reads
+   fell in the bias wait. Each level include now sets the edge before which en rises, and the triggered run's is
+   ten cycles later than the others'. The shim writes an error line for a read made with en high.
+
+Measures in place of a waveform
+   In batch mode ngspice runs a .control section before the netlist's analyses, and a run in it repeats the
+   transient (a scratch deck). The generator writes one .meas line for each start and each decision read. A
+   .meas find does not take v(a,b) ("no such vector"), so top_p and top_n are read apart.
+
+The residue at the first decision is 1.5 % small
+   It reads -9.354 LSB for a plate code of -9.500 LSB, since the attenuation from the large d_9 step (0.950) is
+   above its value near balance, as the steps of the settling deck are. This costs under 0.001 LSB in the
+   difference of two residues.
+
+One reading of the offset register failed by chance
+   The background offset row compared one reading of the register with the mean of 256 zero-input conversions.
+   Where the offset frames' sum straddles two lattice points about 1 LSB apart, the register jitters by about
+   0.05 LSB rms (0.050 at ss_cold sample 1). A scratch script of the logic's step arithmetic gave 0.054 LSB rms for
+   an even straddle, and a reading beyond 0.1 LSB in 6 % of trials. The row now takes the register's mean over 256
+   updates against the mean of 4,096 conversions, and the same script gives 0.028 LSB rms and 2.5e-4 of trials
+   beyond 0.1 LSB.
+
+The zero-input target used frozen weights
+   The first 4,096-conversion target ran in continuous mode with the background off. At ss_cold sample 2 the row
+   read 0.037 LSB with 0.009 LSB of register jitter. While the background learns, the weights wander by about
+   0.03 LSB, and the offset frames' sums wander with them (a scratch probe of that draw). The register followed
+   those sums, but the conversions held one snapshot of the weights. They now run with the background on and the
+   input at zero, over the stretch of the register's updates, and the same draw reads 0.002 LSB.
+
+The capacitor-8 fault voided the model run
+   In the first CI run of this release the planted fault capacitor8_45_units was not caught: a range check stopped
+   the background of the broken array, no offset frame followed the temperature move, and the model bench exited 1
+   for its short offset record, so enob_nominal got no value at all. The bench now writes a stopped line when the
+   background has stopped, and the offset figures are then left out with a note, so those two rows fail on their
+   missing figure while every other row is judged. With the patch, enob_nominal reads 5.23 bits (a scratch
+   signoff sim run of a patched copy).
+
+The model kept the first temperature's noise
+   After the temperature moved, only the comparator's offset changed. The noise bench now runs again at the other
+   temperature, and the model moves its comparator noise there, and its kT/C with the attenuation of the offset
+   bench's second run. At tt the noise goes from 0.110 to 0.130 LSB rms at 125 C, and kT/C from 0.0226 to 0.0257
+   LSB.
+
 Run time
 --------
 
-The CI run of commit 5817bd2 (``bash .ci/run`` on a clean clone, 8 cores) took 47.5 minutes: 6.5 minutes of tests,
-builds and the comparator's configuration, 36.2 minutes for the main run of signoff/sar.toml, and 4.0 minutes for
-its seven faults side by side, the longest being dropped_frame_kept and lms_sign_reversed_logic_bench (the logic
-bench, 238 s). The aim is 30 minutes for the main run and the longest fault, so this stands in signoff/pending.
+The CI run of commit eda63f2 (``bash .ci/run`` on a clean clone with an empty HOME, 8 cores) took 16.3 minutes and
+printed 101.5 minutes of CPU time (user 99.2, system 2.2), the sum over every process that it ran. The main run of
+signoff/sar.toml took 14.1 minutes, of which 12.7 in its specification check, and its seven faults ran side by
+side in 81 s, the longest being startup_kick_off (1.3 minutes). The aims are 30 minutes for the main run and the
+longest fault, and 150 CPU-minutes in all, under a bound of 200.
 
-signoff starts the specification's rows first and the configuration's own rows after them. The 31 model points
-(2.3 minutes each on average, 3.7 at most) belong to the specification's rows, so the crossing at ff_hot and
-1.62 V, the triggered run and the flow, whose rows are our own, all started 29 minutes into the main run.
+The CI run of commit 5817bd2 had taken 47.5 minutes, about 245 CPU-minutes by the sum of its runs. The same
+whole-circuit decks ran about 2.6 times longer there than here (convert_short at tt 15.5 minutes against 5.9,
+convert 23.4 against 8.9, calibrated 26.8 against 10.1), so most of the drop between the two runs comes from the
+machine, not from the changes below. On this machine the changes saved about 12 CPU-minutes, by scratch runs of
+each, out of about 113 that the earlier decks would have taken here. 245 against 113 is a factor of 2.2, so on a
+machine like the earlier one this run would sum to about 220 CPU-minutes, over the bound of 200.
 
-The ten longest runs of that CI run, each run's own elapsed time with eight sharing the machine:
+What was changed, each measured on this machine with runs side by side:
+
+* The logic bench runs in Verilator (about 45 s to build and 2 s to run, against 80 to 96 s in Icarus), three times
+  in a CI run.
+* The track deck ends just after its sampling instant. The three time constants that it also measured moved into
+  the track_tau bench of crossings/crossings.toml, which make plots runs, and the model's block runs measure them at
+  every point. A track run at tt took 25 s of analysis against 71 s, with the same error_lsb (4.42e-5 and 4.82e-5
+  LSB at tt and at tt with 1.62 V).
+* The offset search makes ten trials instead of twelve (the two that checked the bracket now come from the
+  bisection's own decisions) with a 0.5 ns step instead of 0.2 ns, about a quarter less time. Over five points at
+  tt and four at the common-mode ends of ss_cold and ff_hot the offset moved by less than 1e-4 LSB, but at tt
+  sample 3, where it moved by one step of the search's resolution (-0.052 to -0.079 LSB, a step of 0.027 LSB).
+* Every operating point of the model's core deck ends in gmin stepping, so the deck skips the direct attempt
+  (noopiter). The figures were the same to the last digit, and the operating points took about 2.4 s less.
+
+What was tried and not kept:
+
+* The whole-circuit decks at ngspice's analog truncation tolerance. Any XSPICE device makes ngspice lower trtol
+  from 7 to 1 for the whole deck. With trtol 7 (set xtrtol=7) convert at tt gave the same 16 codes in 306 s of
+  analysis against 498 s, but convert_short at tt moved decisions: codes 25 and 1000 for 24 and 999, and an offset
+  of -0.080 LSB for +0.107 LSB. A reference run at reltol 1e-4 (986 s for convert, 622 s for convert_short) agreed
+  with trtol 1 in every decision. trtol 2 and 3 matched the reference at tt (convert_short in 262 and 260 s against
+  307 s), but trtol 3 moved decisions at ss_cold (codes 25 and 1000, pair sums by about 1 LSB) and at ff_hot with
+  1.62 V (the stimulus step read 35.99 for 36.92 LSB), where no reference was run. So the decks keep trtol 1.
+* The core deck's settling transient at a 5 ns step. It moved u_0 from 0.0006 to 0.0129 LSB for a few seconds.
+
+The whole-circuit runs take about 45 of the 100 CPU-minutes and the model points about 22. Both are mostly the
+twenty drivers, 1,040 of the 1,337 transistors, 46 of each driver's 52 in the break-before-make decode. A smaller
+decode, with the drivers drawn, is the next step for the run time.
+
+The ten longest runs of the CI run of commit eda63f2 (scripts/run_times.py, as CI prints them), each run's own
+elapsed time with eight sharing the machine:
 
 ==============================  ==========  ================
 Run                             Elapsed     Started at
 ==============================  ==========  ================
-calibrated, tt                  26.8 min    9.0 min
-convert, tt                     23.4 min    7.4 min
-convert_short, ss_cold          16.3 min    8.6 min
-convert_short, tt               15.5 min    7.9 min
-flow (four threads)             14.6 min    28.9 min
-convert_short, ff_hot, 1.62 V   14.5 min    29.0 min
-convert_short, ff_hot           14.3 min    8.7 min
-triggered, tt                   12.5 min    29.4 min
-track, ff_hot, 1.62 V           5.2 min     30.9 min
-track, ff_hot                   4.4 min     7.3 min
+calibrated, tt                  10.1 min    0.8 min
+convert, tt                     8.9 min     0.4 min
+convert_short, tt               5.9 min     0.6 min
+convert_short, ss_cold          5.7 min     0.8 min
+convert_short, ff_hot           5.6 min     0.8 min
+convert_short, ff_hot, 1.62 V   5.4 min     7.4 min
+flow (four threads)             5.2 min     7.4 min
+triggered, tt                   5.2 min     7.9 min
+model, tt sample 2              1.4 min     0.9 min
+model, ss_cold sample 7         1.4 min     5.1 min
 ==============================  ==========  ================
 
-The start times count from the start of .ci/run. convert now runs its 16 levels with both
-calibration counts at zero, 19 us simulated against 24.2 us, since convert_short runs the calibration frames at
-every corner.
+The start times count from the start of the comparator's configuration, about two minutes into .ci/run.

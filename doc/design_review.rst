@@ -22,8 +22,9 @@ scripts, not from this project's benches.
      - serious
      - The input switches are sized for linearity: the track time constant stays within 0.5 ns at 0.3, 0.9 and
        1.5 V at every corner, which needs about 200 Ohm a side at mid-rail at ss_cold.
-     - The track bench prints tau_lo_ns, tau_mid_ns and tau_hi_ns at every corner. The model bench measures
-       the three time constants at every corner and draw, and its ENOB rows apply tau(v) dv/dt to the sine.
+     - The model bench measures the three time constants at every corner and draw, and its ENOB rows apply
+       tau(v) dv/dt to the sine. The track_tau bench of crossings/crossings.toml prints them from a transient for
+       the datasheet's curve (make plots).
    * - 2
      - Every whole-circuit bench. After en the logic always ran 16,384 pairs and 256 offset conversions (33 ms)
        before the first code, about 300 hours on transistors.
@@ -104,7 +105,7 @@ runs where a run could show it.
        fails unless every learned weight ends within 0.25 LSB of the array's weight scaled to a sum of 512.
      - The model bench writes W_3 to W_8 3 LSB off the array's own before en, and the row learn_error holds
        every learned weight within 0.25 LSB at all 30 points, which an engine that learns nothing misses by
-       3 LSB. The logic bench does the same in Icarus, and the LMS-sign fault fails it.
+       3 LSB. The logic bench does the same (in Verilator), and the LMS-sign fault fails it.
    * - 10
      - A single-ended input inside the old per-pin range (vinp 1.5 V, vinn 0.9 V) leaves the comparator near
        0.6 V during the small decisions. At ss_cold the preamplifier tail then sits at 24 mV with 30 % less
@@ -214,8 +215,9 @@ built yet, and stand in signoff/pending until they are.
        the offset register sits a quarter LSB from the comparator's own offset even in foreground. A correct
        follower could fail a row against the comparator's offset, and a frozen one pass.
      - serious
-     - The model starts the offset 2 LSB off and compares the register with its own mean of 256 zero-input
-       conversions at the new temperature, within 0.1 LSB. A planted fault skips the offset update.
+     - The model starts the offset 2 LSB off and compares the register with its own mean of zero-input
+       conversions at the new temperature, within 0.1 LSB (row 34 has the present measure). A planted fault skips
+       the offset update.
      - The model rows background_offset (three draws a corner) and background_offset_nominal, and the planted
        fault background_offset_skipped.
    * - 22
@@ -268,4 +270,88 @@ own half step, a failed range check freezes the background until cal_req or a re
 counts at zero no foreground run comes), each background restart makes W_9 512 LSB less the others again, so
 restored weights that do not sum to 512 are mended, a stolen frame in continuous mode leaves one sample out of the 1
 us grid, which the datasheet states, and the triggered transistor run repeats one background code after conversions
-of opposite full-scale inputs and compares the decisions.
+of opposite full-scale inputs and compares them (row 33 has the present measure).
+
+The third release
+-----------------
+
+A review of the third release (background calibration, triggered conversions and the fine code) ran the logic in a
+testbench of its own through every start phase of every frame kind, held starts, overruns, restarts, clamps and
+register 17 past its wrap, read the triggered run's deck and figures, and probed the model's background offset at two
+CI points with seven noise seeds. Rows 28 to 30 are logic faults, and each has a logic-bench case that failed on the
+earlier logic (doc/design_notes.rst has the lines it printed). Rows 31 to 34 are benches that measured less than
+their rows named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - Triggered, background on, both counts non-zero: cal_req seen in cycle 14 of a frame and start in cycle 15.
+       The foreground lead frame follows, start_pending stays 0, and the start is lost without overrun, in free,
+       pair and conversion frames alike.
+     - serious
+     - A start seen in a frame's last cycle is scheduled ahead of the lead frame. Its conversion runs, and the
+       foreground run follows it.
+     - The logic bench's cases of cal_req and a start in cycles 14 and 15 of a second frame, a conversion and a
+       pause frame, each checking the sampling instant, the code, overrun and cal_busy rising with the valid.
+   * - 29
+     - b = 3, no starts: when the wrapping register 17 reaches 4,095 and 8,191 again, the step gear falls back, so
+       4,096 pairs in every 65,536 step by 2^-8 LSB instead of 2^-11 and the range check is off meanwhile.
+     - serious
+     - A gear is entered only from the gear before it.
+     - The logic bench, with register 17 preset to 65,533, 4,093 and 8,189 at the held step, checks every step of
+       the next eight pairs.
+   * - 30
+     - Continuous, background on, s = 7: W_5 written in cycle 12 of a lead frame also lands in W_9, and the next
+       1,023 conversions read 587 for 812. The foreground lead with a non-zero pair count takes the same path.
+     - serious
+     - The lead frame's W_9 write yields to a register write. In background the write's restart brings a new lead
+       frame, which sets W_9 to 512 LSB less the others. In foreground W_9 keeps its value until the next lead.
+     - The logic bench: W_5 written in cycle 12 of a background lead at s = 7 and s = 1, and of a foreground lead
+       with two pairs, on the +300 LSB example.
+   * - 31
+     - trigger_latency subtracted two readings of the shim's own edge counter, so a slow or missing tsw edge in the
+       transistors passed.
+     - moderate
+     - The triggered deck measures the delay from each clock edge that saw start to the fall of tsw in the core
+       (after its bridge, output cell and control buffer), in ns, and the cycles are that delay in clock periods.
+       A missing fall fails.
+     - The row trigger_latency (tt).
+   * - 32
+     - The triggered deck wrote the weights and offset at their reset values, so a lost or misaddressed write
+       passed.
+     - moderate
+     - W_5 and the offset are written 3 LSB above their reset values and W_9 3 LSB below, read back through the
+       port before en, and the expected codes and D1 - D2 come from the written values.
+     - The row triggered_conversion (tt), whose script fails on a read-back that differs from the write.
+   * - 33
+     - background_frame_memory counted differing decisions of one calibration code run twice. The residue before
+       d_h is ideally zero, so the comparator's own offset decides that bit, and memory smaller than the offset
+       read 0.
+     - moderate
+     - The top plates' difference at the first decision of both frames, each in LSB at the input with the
+       attenuation of its own d_9 step, against a limit of 0.1 LSB. The script checks that each conversion before
+       them is at least 0.9 of full scale.
+     - The row background_frame_memory (tt).
+   * - 34
+     - background_offset compared one reading of a register that jitters by about 0.04 LSB rms with one
+       256-conversion mean, so a draw whose zero-input sum straddles two lattice points failed by chance about
+       once in twenty seeds. After the temperature moved the model also kept the first temperature's noise.
+     - serious
+     - The register's mean over its last 256 updates against the mean of 4,096 zero-input conversions made with
+       the background on over the same stretch, and the register's jitter printed. A second noise run at the
+       other temperature gives the comparator's noise there, and the kT/C takes that end's attenuation.
+     - The model rows background_offset and background_offset_nominal, and the planted fault
+       background_offset_skipped.
+
+Two smaller faults of the same review were mended with a logic-bench case each: a restart in cycle 15 voided the
+next frame as well as the current one, and a pair whose second frame ended after cal_fail had stopped the background
+still landed its step. The review also noted that the background's range check is off for its first 8,192 pairs
+after a restart, which is intended, since restored weights may start far off, and that a register write keeps the
+register's low bits rather than saturating, which the datasheet states.

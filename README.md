@@ -53,7 +53,7 @@ The registers, the modes and their timing are in doc/datasheet.md.
 
 ## Results
 
-Every figure below is from one CI run, `bash .ci/run` on a clean clone of commit 5817bd2 with an empty HOME. It
+Every figure below is from one CI run, `bash .ci/run` on a clean clone of commit eda63f2 with an empty HOME. It
 ran `signoff run` on signoff/comparator.toml (SIGNOFF PASS) and on signoff/sar.toml, which ended SIGNOFF OPEN: every
 row of the specification was met, and the two rows of our own on the logic's power and size were missed and stand
 in signoff/pending. In every transistor bench the comparator is its extracted layout and the other blocks are
@@ -68,24 +68,27 @@ has mismatch samples the worst of its draws is given. The full table, with every
 | Code error, 4 DC levels after two pairs and two offset conversions, every corner (LSB) | 2 | 0.53 | schematic |
 | Calibrated code error, 16 DC levels, the model's learned weights, tt (LSB) | 2 | 1 | schematic |
 | Model against transistor codes, tt (LSB) | 1 | 0 | model and schematic |
-| Triggered run with the background on, code and pair error, tt (LSB) | 2 | 1 | schematic |
+| Triggered run with the background on, code and pair error against the written registers, tt (LSB) | 2 | 1 | schematic |
+| Triggered run, top plates at the first decision after opposite full scales, difference (LSB) | 0.1 | 0.0002 | schematic |
+| Triggered run, start edge to tsw falling in the core (ns, cycles) | 5 cycles | 314.1 to 314.4, 5 | schematic |
 | Analog supply current at 1 MS/s, tt (uA) | 150 | 59.5 | schematic |
-| Calibrated ENOB, 10-bit code, 30 draws (bit) | 9.0 | 9.29 | model |
-| Calibrated ENOB, fine code, 30 draws (bit) | 9.6 | 9.69 | model |
-| Pairs to converge, foreground and background, 30 draws | 20,000 | 5,610 and 5,573 | model |
+| Calibrated ENOB, 10-bit code, 30 draws (bit) | 9.0 | 9.30 | model |
+| Calibrated ENOB, fine code, 30 draws (bit) | 9.6 | 9.70 | model |
+| Pairs to converge, foreground and background, 30 draws | 20,000 | 5,725 and 5,730 | model |
 | ENOB while the background runs at 500 kS/s, 30 draws (bit) | 9.0 | 9.33 | model |
-| Background offset after the temperature moves, 9 draws and the nominal array (LSB) | 0.1 | 0.060 | model |
-| Logic power at 1 MS/s, tt (uW) | 150 | 282, missed | routed logic |
-| Logic cells (sky130hd) | 2,500 | 3,474, missed | routed logic |
+| Background offset register's mean after the temperature moves, 9 draws and the nominal array (LSB) | 0.1 | 0.018 | model |
+| Logic power at 1 MS/s, tt (uW) | 150 | 275, missed | routed logic |
+| Logic cells (sky130hd) | 2,500 | 3,400, missed | routed logic |
 
 The 16-level runs miss by one code at +1.141 V (1000 against 999), with the reset weights in convert and with the
 learned ones in calibrated, where the model gives 1000 as well. That is the 10-bit code's gain error of about +0.1 %
 on the nominal array (model, 0.96 LSB at full scale), which the fine code removes. The logic's power and size are
-the design's open items: 282 uW against 150, of which 70 uW are buffers (452 of them, the port buffers among
-them), 64 uW flip-flops and 54 uW the clock buffers and gates (OpenROAD's power of each instance of the CI run's
-routed netlist), and 3,474 cells against 2,500. The attempts so far are listed in signoff/pending and doc/design_notes.rst.
-The CI run took 47.5 minutes, the main run of signoff/sar.toml 36.2 minutes and its longest fault 4.0 minutes, so the
-aim of 30 minutes is still missed (doc/design_notes.rst, Run time).
+the design's open items: 275 uW against 150 and 3,400 cells against 2,500. In the routed netlist of the earlier CI
+run of commit 5817bd2 (282 uW), 70 uW were buffers (452 of them, the port buffers among them), 64 uW flip-flops and
+54 uW the clock buffers and gates (OpenROAD's power of each instance). The attempts so far are listed in
+signoff/pending and doc/design_notes.rst. The CI run took 16.3 minutes and 101.5 CPU-minutes, the main run of
+signoff/sar.toml 14.1 minutes and its longest fault 1.3 minutes, inside the aims of 30 minutes and 150 CPU-minutes
+on this machine (doc/design_notes.rst, Run time, which also says why a slower machine would need about twice that).
 
 ## Using it
 
@@ -104,7 +107,9 @@ real-number model in Verilator, and `make flow` takes the logic through the stoc
 triggered transistor run's frames in Icarus around the core model, to check a schedule before spending a
 transistor run on it. A single bench at a crossing of the ranges runs as
 `signoff sim crossings/crossings.toml BENCH --corner CROSSING`; CI never runs that file whole. That file also keeps
-the slower weights and settling benches, which the model's block runs replace in sign-off.
+the slower weights and settling benches, which the model's block runs replace in sign-off, and the track_tau bench
+behind the datasheet's track time constant curve. `python3 scripts/run_times.py build/signoff/sar` lists the
+longest runs of a sign-off, which CI prints after its total CPU time.
 
 ## The model and the calibrated run
 
@@ -118,8 +123,8 @@ bench holds the rms of what the model applied to the .noise figure within 5 %.
 Every parameter comes from block runs at the same corner and mismatch draw (model/model_blocks.py). One deck of
 the analog top gives the twenty weights in a single .ac run by reciprocity, the track time constants at 0.3, 0.9
 and 1.5 V, and the unsettled part of each step at the next decision. The noise and offset benches give the rest,
-and at three draws a corner and the nominal point the offset bench runs again at the other end of the temperature
-range. The Verilator build (model/model_bench.py) then
+and at three draws a corner and the nominal point the offset and noise benches run again at the other end of the
+temperature range. The Verilator build (model/model_bench.py) then
 
 - calibrates in foreground from weights written 3 LSB away from the array's own, with the product's 16,384 pairs
   and 256 offset conversions and the noise on,
@@ -127,8 +132,9 @@ range. The Verilator build (model/model_bench.py) then
 - learns again for 65,536 pairs while it records every weight,
 - starts again from weights 3 LSB off with no foreground run, converting triggered at 500 kS/s with the background
   on, counts background pairs until every weight stays within 0.25 LSB and converts the sine again,
-- and, where the second offset run exists, moves the comparator's offset to the other temperature and compares the
-  background's offset register with the model's own mean of 256 zero-input conversions there.
+- and, where the second offset and noise runs exist, moves the comparator's offset, its noise and the sampled
+  noise to the other temperature, keeps converting with the background on, and compares the offset register's
+  mean over 256 updates with the mean of 4,096 zero-input conversions made over the same stretch.
 
 The calibrated bench (scripts/calibrated_bench.py) lets the model learn at tt on the nominal array, writes the
 learned weights, stimulus step and offset into the whole transistor circuit through the shim's register port, and
@@ -136,10 +142,13 @@ converts the 16 DC levels. The model converts the same levels with its noise off
 compared. The bench writes its own deck, with the run's header and netlist first, so that the extracted comparator
 is the one simulated, and it prints extracted_tail_v from a net that only the extracted comparator has.
 
-The triggered bench runs the whole circuit in triggered mode with the background on: four conversions at DC levels
-with calibration frames between them, one calibration frame dropped by a start in its cycle 7, one pair whose two
-frames have a conversion between them, and the first calibration frame after a restart repeated after conversions
-of opposite full scales, whose decisions must agree.
+The triggered bench runs the whole circuit in triggered mode with the background on. Before en it writes W_5 and
+the offset 3 LSB above their reset values and W_9 3 LSB below, and reads registers 3 to 11 back. It then makes four
+conversions at DC levels with calibration frames between them, drops one calibration frame by a start in its cycle
+7, completes one pair whose two frames have a conversion between them, and repeats the first calibration frame
+after a restart after conversions of opposite full scales. The codes and the pair's D1 - D2 are held to what the
+written registers give, the top plates at the first decision of the two repeated frames must agree within 0.1 LSB,
+and the delay from each start's clock edge to the fall of tsw in the core gives the latency.
 
 ## Tools
 
@@ -149,8 +158,8 @@ The project needs these tools on PATH. The CI script .ci/run installs the Debian
 |---|---|
 | signoff | The project's sign-off command. `signoff run signoff/sar.toml` judges every row of the specification, and `signoff run signoff/comparator.toml` the drawn comparator. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
 | ngspice 45 with XSPICE and its Icarus bridge (ivlng) | Every bench, and the whole circuit with the logic through d_cosim |
-| Icarus Verilog 13 | The logic's tests, the co-simulated logic and the routed netlist's activity runs |
-| Verilator | Lint of the logic, and the real-number model's build (`make model`) |
+| Icarus Verilog 13 | The engine and reset tests, the co-simulated logic and the routed netlist's activity runs |
+| Verilator | Lint of the logic, the logic bench, and the real-number model's build (`make model`) |
 | Yosys with read_slang | Synthesis of the logic, alone and in the flow |
 | OpenROAD and OpenROAD-flow-scripts (at FLOW_HOME) | The logic's stock flow for sky130hd (flow/run.sh) |
 | Magic, Netgen, KLayout | The comparator's layout, its DRC, LVS and extraction (through signoff) |

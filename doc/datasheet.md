@@ -75,8 +75,9 @@ after the rising edge that saw start. Between conversions the logic runs backgro
 if the background is off. A calibration frame with more than its last cycle to go is dropped at once and run
 again later. One whose last cycle has begun finishes, and the conversion starts at its end. A start that comes
 during a conversion is held and served when that conversion ends, and a further one sets the overrun status bit
-and is lost, as is a start during the bias wait or a foreground calibration. The rate stays at most 1 MS/s. At
-500 kS/s (a start every 32 cycles) every other frame is free for the calibration.
+and is lost, as is a start during the bias wait or a foreground calibration. A start seen in the same frame as
+cal_req is served first: its conversion runs, and the foreground calibration follows it. The rate stays at most
+1 MS/s. At 500 kS/s (a start every 32 cycles) every other frame is free for the calibration.
 
 A start seen at edge E in cycle 7 of a calibration frame:
 
@@ -159,7 +160,9 @@ The step follows the foreground's schedule counted in background pairs (2^-6 LSB
 then holds 2^-(8+b) LSB. en, cal_req and a write to registers 3 to 10 restart the schedule, drop a half-finished
 pair, and make W_9 512 LSB less the others again, so restored weights that do not sum to 512 are mended. Once the
 schedule reaches its held step, a weight or delta that leaves its 25 % range, or an offset beyond 16 LSB at any
-time, sets cal_fail and the status bit and stops the background until cal_req or a register write.
+time, sets cal_fail and the status bit and stops the background until cal_req or a register write. A pair whose
+second frame ends after that is neither counted nor used. Register 17 wraps at 65,536, and the held step stays as
+it is when it does.
 
 So the macro can convert from the first frame after the bias wait, with the design or saved weights, and learn
 while it converts, with no 33 ms pause.
@@ -174,7 +177,7 @@ a 33 ms calibration cannot be simulated on transistors.
 
 ## Results
 
-Every figure is from the CI run of commit 5817bd2 (`bash .ci/run` on a clean clone). It signed off
+Every figure is from the CI run of commit eda63f2 (`bash .ci/run` on a clean clone). It signed off
 signoff/comparator.toml, and signoff/sar.toml ended SIGNOFF OPEN with every row of the specification met and the two
 rows of our own on the logic's power and size missed. "Extracted" is the drawn comparator alone, from its own
 configuration. "Schematic" is signoff's label for a bench whose other blocks are schematics, with the comparator's
@@ -196,47 +199,50 @@ corner and draw. Where a row has mismatch samples the worst draw is given.
 | The same at 1.62 V (LSB) | 2 | | | 1.00 | schematic |
 | Calibrated code error, 16 DC levels, the model's learned weights (LSB) | 2 | 1 | | | schematic |
 | Model against transistor codes, noise off (LSB) | 1 | 0 | | | model and schematic |
-| Triggered with the background on, code and pair error (LSB) | 2 | 1 | | | schematic |
-| Triggered, decisions that differ between repeats of one calibration code | 0 | 0 | | | schematic |
-| Triggered, cycles from the edge that sees start to the sampling instant | 5 | 5 | | | schematic |
+| Triggered with the background on, code and pair error against the registers written 3 LSB off (LSB) | 2 | 1 | | | schematic |
+| Triggered, top plates at the first decision of one calibration code after opposite full scales, difference (LSB) | 0.1 | 0.0002 | | | schematic |
+| Triggered, cycles from the edge that sees start to tsw falling in the core (measured 314.1 to 314.4 ns) | 5 | 5 | | | schematic |
 | Analog supply current at 1 MS/s (uA) | 150 at tt | 59.5 | 44.8 | 93.0 | schematic |
 | Smallest redundancy margin, 10 draws (LSB) | above 0 | 0.475 | 0.514 | 0.433 | schematic block runs |
 | Unsettled DAC step over half its margin, 10 draws | 1 | 0.009 | 0.015 | 0.013 | schematic block runs |
-| Calibrated ENOB of the 10-bit code, -0.5 dBFS sine, 10 draws (bit) | 9.0 | 9.34 | 9.34 | 9.29 | model |
+| Calibrated ENOB of the 10-bit code, -0.5 dBFS sine, 10 draws (bit) | 9.0 | 9.31 | 9.48 | 9.30 | model |
 | The same on the nominal array (bit) | 9.0 | 9.76 | | | model |
-| Calibrated ENOB of the fine code, 10 draws (bit) | 9.6 | 9.72 | 9.71 | 9.69 | model |
-| Foreground pairs until every weight stays within 0.25 LSB, 10 draws | 20,000 | 5,519 | 5,610 | 5,519 | model |
-| Learned weight against the array's own, 10 draws (LSB) | 0.25 | 0.035 | 0.042 | 0.033 | model |
+| Calibrated ENOB of the fine code, 10 draws (bit) | 9.6 | 9.73 | 9.71 | 9.70 | model |
+| Foreground pairs until every weight stays within 0.25 LSB, 10 draws | 20,000 | 5,725 | 5,610 | 5,519 | model |
+| Learned weight against the array's own, 10 draws (LSB) | 0.25 | 0.037 | 0.044 | 0.034 | model |
 | cal_fail after the power-up calibration, 10 draws | 0 | 0 | 0 | 0 | model |
-| Background pairs until every weight stays within 0.25 LSB, 500 kS/s, 10 draws | 20,000 | 5,553 | 5,573 | 5,556 | model |
-| ENOB of the 10-bit code while the background runs, 10 draws (bit) | 9.0 | 9.33 | 9.34 | 9.33 | model |
-| Background offset register after the temperature moves, 3 draws (LSB) | 0.1 | 0.006 | 0.025 | 0.060 | model |
-| The same on the nominal array (LSB) | 0.1 | 0.003 | | | model |
-| Logic bench, failed checks | 0 | 0 | | | logic, Icarus |
+| Background pairs until every weight stays within 0.25 LSB, 500 kS/s, 10 draws | 20,000 | 5,730 | 5,573 | 5,567 | model |
+| ENOB of the 10-bit code while the background runs, 10 draws (bit) | 9.0 | 9.33 | 9.42 | 9.33 | model |
+| Background offset register, its mean over 256 updates against 4,096 zero-input conversions, after the temperature moves, 3 draws (LSB) | 0.1 | 0.010 | 0.011 | 0.018 | model |
+| The same on the nominal array (LSB) | 0.1 | 0.001 | | | model |
+| Logic bench, failed checks | 0 | 0 | | | logic, Verilator |
 | Outputs unknown after reset | 0 | 0 | | | logic, Icarus |
-| Setup and hold slack, slow and fast corners, 5 % derate (ns) | 0 or more | 0.883 and 0.099 | | | routed logic |
+| Setup and hold slack, slow and fast corners, 5 % derate (ns) | 0 or more | 0.854 and 0.100 | | | routed logic |
 | Routing violations | 0 | 0 | | | routed logic |
-| Logic power converting continuously at 1 MS/s (uW) | 150 | 282, missed | | | routed logic |
-| Logic cells (sky130hd, less fill, tap, decap and diodes) | 2,500 | 3,474, missed | | | routed logic |
+| Logic power converting continuously at 1 MS/s (uW) | 150 | 275, missed | | | routed logic |
+| Logic cells (sky130hd, less fill, tap, decap and diodes) | 2,500 | 3,400, missed | | | routed logic |
 
-With the background off, the offset register misses the new temperature's zero-input mean by up to 0.65 LSB
-(ff_hot sample 2, moving from 125 C to -40 C), which the background brings to 0.06 LSB. The model's kT/C noise is
-0.018 to 0.029 LSB rms over the 31 points.
+With the background off, the offset register misses the new temperature's zero-input mean by up to 0.58 LSB
+(ff_hot sample 2, moving from 125 C to -40 C), which the background brings to 0.014 LSB. The register jitters about
+its own mean by 0.003 to 0.053 LSB rms over those points, the larger figures where the zero-input sum straddles two
+code steps, which is why the row takes its mean over 256 updates. The model's kT/C noise is 0.018 to 0.029 LSB rms
+over the 31 points, and 0.022 to 0.026 LSB rms at the other temperature, where the model also takes the
+comparator's noise from a second .noise run (model, printed).
 
 The 10-bit code and the fine code differ in their static errors. Measured on 512 DC levels across 95 % of full
 scale after the power-up calibration (model, printed, no row), the 10-bit code's gain error is +0.96 LSB at full
-scale on the nominal array (+0.09 %) and -0.50 to +1.10 LSB over the 30 draws, and its offset error -0.26 to
-+0.24 LSB. The fine code's gain error is -0.44 to +0.72 of its own LSB (a quarter of the 10-bit LSB) and its offset
-error -1.00 to +0.76 of its own LSB. The same gain error shows in the transistor runs, whose 16 levels miss by one
+scale on the nominal array (+0.09 %) and -0.48 to +1.11 LSB over the 30 draws, and its offset error -0.30 to
++0.22 LSB. The fine code's gain error is -0.49 to +0.66 of its own LSB (a quarter of the 10-bit LSB) and its offset
+error -1.02 to +0.74 of its own LSB. The same gain error shows in the transistor runs, whose 16 levels miss by one
 code at +1.141 V (1000 against 999), and the model gives 1000 there as well. The ENOB of the calibrated sum before
 any rounding is 9.73 to 9.80 bits, so the 10-bit code's second rounding costs up to half a bit, which the fine code
 keeps.
 
 ## Logic power and size
 
-The logic converting back to back at 1 MS/s draws 282 uW at tt, and 321 uW triggered at 500 kS/s with the
+The logic converting back to back at 1 MS/s draws 275 uW at tt, and 312 uW triggered at 500 kS/s with the
 background on in every free frame (flow bench, the routed netlist with its parasitics and the activity of
-tests/logic/activity_tb.sv). The routed block holds 3,474 sky130hd cells, 3,140 after synthesis. While converting,
+tests/logic/activity_tb.sv). The routed block holds 3,400 sky130hd cells. While converting,
 only the sequencer, the SAR register, the accumulator and the result see a running clock. The weights, the engine,
 the offset, the counts and the control register each sit behind one of 25 clock gates (sky130_fd_sc_hd__sdlclkp).
 Both figures miss the budgets of 150 uW and 2,500 cells, and stand as open items.
@@ -244,7 +250,10 @@ Both figures miss the budgets of 150 uW and 2,500 cells, and stand as open items
 ## Curves
 
 Every curve below was drawn by `make plots` (scripts/plot_datasheet.py) from `signoff sim` runs of commit 5817bd2,
-the commit of the sign-off run above. The model curves are at tt on the
+the commit of the earlier sign-off run, and were not drawn again for this one. Since then the offset search moved
+the comparator's offset at tt by under 1e-4 LSB, the track time constants moved into the track_tau bench with the
+same circuit and stimulus, and the logic's fixes left the logic bench's codes and learned weights unchanged
+(doc/design_notes.rst). The model curves are at tt on the
 nominal array, and the comparator is its extracted layout.
 
 ![Spectrum of the calibrated 10-bit code](spectrum.png)
