@@ -106,6 +106,14 @@ lvt PMOS leakage at 125 C and 1.62 V
    1.62 V supply). The same w/l is weaker at ss_cold. The settling deck did not move, but the track time
    constant there rose from 7.2 to 8.4 ns, by the same amount at 0.3, 0.9 and 1.5 V.
 
+Top-switch leakage with the input common mode below vcm
+   The bottom plates go to vcm after sampling, so an input common mode below vcm raises both top plates. Near
+   full scale at a common mode of 0.8 V the higher plate comes within tens of millivolts of a 1.62 V vdda, and at
+   ff_hot the top switch's off lvt PMOS conducts before the first DAC step. In scratch runs at that crossing, whose
+   decks are not kept, DC levels near full scale converted several LSB off, and the model with that charge loss
+   fell below 9 effective bits, while 0.9 V held. The benches had converted near full scale only at 0.9 V there,
+   so the datasheet now requires a common mode of 0.9 V.
+
 A series source slowed the whole-circuit run tenfold
    The first way to move both inputs to another common mode was a 0 V source in series with each level source.
    A 2 us scratch cut of convert_short then ran past 900 s against 49 s without it. The level sources are now

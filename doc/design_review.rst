@@ -111,8 +111,7 @@ runs where a run could show it.
        0.6 V during the small decisions. At ss_cold the preamplifier tail then sits at 24 mV with 30 % less
        current.
      - serious as a gap in the port table
-     - The port table states the input common mode, 0.9 V +/- 0.1 V, which keeps the comparator between about
-       0.8 and 1.0 V.
+     - The port table states the input common mode, which keeps the comparator near 0.9 V.
      - Rows decision_common_mode and offset_common_mode (comparator and offset benches at input_cm of 0.8 and
        1.0 V, every corner). convert_short at one end of the common mode among the crossings.
    * - 11
@@ -349,6 +348,12 @@ their rows named.
        other temperature gives the comparator's noise there, and the kT/C takes that end's attenuation.
      - The model rows background_offset and background_offset_nominal, and the planted fault
        background_offset_skipped.
+   * - 35
+     - At ff_hot with 1.62 V, a 0.8 V common mode lifts the higher top plate near vdda at full scale. The off
+       top-switch PMOS leaks, and ENOB falls below 9.
+     - serious
+     - Common mode must be 0.9 V.
+     - conversion_hot_low_supply (0.9 V)
 
 Two smaller faults of the same review were mended with a logic-bench case each: a restart in cycle 15 voided the
 next frame as well as the current one, and a pair whose second frame ended after cal_fail had stopped the background

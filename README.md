@@ -37,7 +37,7 @@ schematics so far, and the macro is not assembled yet (signoff/pending).
 
 | Port | Direction | Meaning |
 |---|---|---|
-| vinp, vinn | analog in | Input, 2.4 V differential full scale. The common mode (vinp + vinn) / 2 must be 0.9 V +/- 0.1 V, which keeps the comparator between about 0.8 and 1.0 V. A single-ended drive that leaves one input at vcm is outside this range. |
+| vinp, vinn | analog in | Input, 2.4 V differential full scale. The common mode must be 0.9 V (vcm); the datasheet says why. |
 | vrefp, vcm, vrefn | analog in | 1.5 V, 0.9 V and 0.3 V references |
 | vdda, vssa | supply | Analog, 1.62 V to 1.98 V |
 | vddd, vssd | supply | Logic, 1.62 V to 1.98 V |

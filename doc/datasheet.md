@@ -12,7 +12,7 @@ over temperature. Conversions run back to back or one per start pulse from a tim
 
 | Port | Direction | Description |
 |---|---|---|
-| vinp, vinn | analog in | Input, 2.4 V differential full scale. The common mode (vinp + vinn) / 2 must be 0.9 V +/- 0.1 V, and each input must stay within 0.2 V to 1.6 V. |
+| vinp, vinn | analog in | Input, 2.4 V differential full scale. The common mode (vinp + vinn) / 2 must be 0.9 V (vcm), so each input stays within 0.3 V to 1.5 V. At 0.8 V a near-full-scale input fails to hold 9 effective bits with a 1.62 V analog supply at 125 C on fast transistors, because the higher top plate leaks through the top switch. |
 | vrefp, vcm, vrefn | analog in | References of 1.5 V, 0.9 V and 0.3 V |
 | vdda, vssa | supply | Analog supply, 1.62 V to 1.98 V |
 | vddd, vssd | supply | Logic supply, 1.62 V to 1.98 V |
@@ -32,7 +32,7 @@ over temperature. Conversions run back to back or one per start pulse from a tim
 | Analog and logic supplies | 1.62 V to 1.98 V |
 | Temperature | -40 C to 125 C |
 | Clock | 16 MHz, up to 1 MS/s |
-| Input | 2.4 V differential full scale (LSB = 2.34375 mV), common mode 0.9 V +/- 0.1 V |
+| Input | 2.4 V differential full scale (LSB = 2.34375 mV), common mode 0.9 V |
 | Reference source impedance | 50 Ohm on each reference, as in every bench |
 | Input source impedance | 1 kOhm on each input, as in every bench |
 
