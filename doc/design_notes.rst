@@ -453,6 +453,12 @@ machine, not from the changes below. On this machine the changes saved about 12 
 each, out of about 113 that the earlier decks would have taken here. 245 against 113 is a factor of 2.2, so on a
 machine like the earlier one this run would sum to about 220 CPU-minutes, over the bound of 200.
 
+The CI run of commit 4a0be5e, which changed documents alone, ran on such a slower machine (8 cores). It took 38.9
+minutes and printed 249.0 CPU-minutes (user 245.5, system 3.5), with the specification check of signoff/sar.toml
+at 32.8 minutes and its seven faults at 172 s. Its whole-circuit decks ran about 2.5 times longer than in the run of
+eda63f2 (convert_short at tt 14.8 minutes, convert 24.2, calibrated 25.3), so the CPU time is over the bound of
+200 there, and the aim stands in signoff/pending.
+
 What was changed, each measured on this machine with runs side by side:
 
 * The logic bench runs in Verilator (about 45 s to build and 2 s to run, against 80 to 96 s in Icarus), three times

@@ -88,7 +88,8 @@ run of commit 5817bd2 (282 uW), 70 uW were buffers (452 of them, the port buffer
 54 uW the clock buffers and gates (OpenROAD's power of each instance). The attempts so far are listed in
 signoff/pending and doc/design_notes.rst. The CI run took 16.3 minutes and 101.5 CPU-minutes, the main run of
 signoff/sar.toml 14.1 minutes and its longest fault 1.3 minutes, inside the aims of 30 minutes and 150 CPU-minutes
-on this machine (doc/design_notes.rst, Run time, which also says why a slower machine would need about twice that).
+on that machine. The CI run of commit 4a0be5e, a change to the documents alone, ran on a slower machine, where it took
+38.9 minutes and 249.0 CPU-minutes, over the bound of 200 (signoff/pending, and doc/design_notes.rst, Run time).
 
 ## Using it
 
