@@ -109,10 +109,12 @@ lvt PMOS leakage at 125 C and 1.62 V
 Top-switch leakage with the input common mode below vcm
    The bottom plates go to vcm after sampling, so an input common mode below vcm raises both top plates. Near
    full scale at a common mode of 0.8 V the higher plate comes within tens of millivolts of a 1.62 V vdda, and at
-   ff_hot the top switch's off lvt PMOS conducts before the first DAC step. In scratch runs at that crossing, whose
-   decks are not kept, DC levels near full scale converted several LSB off, and the model with that charge loss
-   fell below 9 effective bits, while 0.9 V held. The benches had converted near full scale only at 0.9 V there,
-   so the datasheet now requires a common mode of 0.9 V.
+   ff_hot the top switch's off lvt PMOS conducts before the first DAC step. Scratch runs at that crossing, whose
+   decks are not kept, converted DC levels of -508 and +508 LSB on transistors, with the bench sources and loads
+   and the power-up calibration's registers restored, and took a -0.5 dBFS sine through the model with the
+   transistors' top-plate charge loss added, over 10 mismatch draws. At 0.8 V the levels converted several LSB
+   off and the sine fell below 9 effective bits, while 0.9 V held. The benches had converted near full scale
+   only at 0.9 V there, so the datasheet now requires a common mode of 0.9 V.
 
 A series source slowed the whole-circuit run tenfold
    The first way to move both inputs to another common mode was a 0 V source in series with each level source.
